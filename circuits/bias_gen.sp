@@ -2,35 +2,41 @@
 .subckt bias_gen vcc gnd iref vb_tail vb_gm vb_quad ib_dac ib_det
 
 * REFERENCE
-* iref sinks into a degenerated unit; the helper supplies the base currents of every mirror on nref.
-xqref iref nref eref gnd npn13G2 Nx=1
+* The helper puts two Vbe on the reference collector, 2 V cold, above the 1.5 V
+* that every HBT must keep. An hv nMOS diode in series takes one Vgs back off.
+xqref rc nref eref gnd npn13G2 Nx=1
 xrref eref gnd gnd rppd w=1u l=3.58u b=0
-xqhlp vcc iref nref gnd npn13G2 Nx=1
-xrhlp nref gnd gnd rppd w=1u l=30u b=0
-* Compensation of the helper loop at the high-impedance reference collector
+xmlsr iref iref rc gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.7p as=2.7p pd=14u ps=14u
+xqhlp gfc iref nref gnd npn13G2 Nx=1
+* 30 uA of helper current is ample for the mirror bases
+xrhlp nref gnd gnd rhigh w=1u l=22u b=0
+* Compensation of the helper loop at the high-impedance reference node
 xccref iref gnd cap_cmim w=12u l=12u
 
 * PMOS MIRROR
-* 1 kohm units at 100 uA, the reference's own density, feed the PMOS diode.
-xqm1 pd nref em1 gnd npn13G2 Nx=1
+* 1 kohm units at 100 uA, the reference's own density, feed the PMOS diode
+* through a cascode that holds their collectors near 0.6 V.
+xqm1 m1c nref em1 gnd npn13G2 Nx=1
 xrm1 em1 gnd gnd rppd w=1u l=3.58u b=0
-xmpd pd pd vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=12u ps=12u
+xmcm1 pd vb_gm m1c gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.7p as=2.7p pd=14u ps=14u
+xmpd pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 * five separate units for the 0.5 mA tail reference
-xmpt0 nt pd vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=12u ps=12u
-xmpt1 nt pd vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=12u ps=12u
-xmpt2 nt pd vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=12u ps=12u
-xmpt3 nt pd vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=12u ps=12u
-xmpt4 nt pd vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=12u ps=12u
-xmpg ngx pd vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=12u ps=12u
-xmpdac ib_dac pd vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=12u ps=12u
-xmpdet ib_det pd vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=12u ps=12u
+xmpt0 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xmpt1 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xmpt2 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xmpt3 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xmpt4 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xmpg ngx pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xmpdac ib_dac pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xmpdet ib_det pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 
 * TAIL REFERENCE
-* One Nx=1 unit at 0.5 mA over 200 ohm, the density and drop of each Nx=2 tail device.
-xqt nt nbt et gnd npn13G2 Nx=1
+* One Nx=1 unit at 0.5 mA over 200 ohm, the density and drop of each Nx=2 tail device
+xqt tc nbt et gnd npn13G2 Nx=1
 xrt et gnd gnd rppd w=2u l=1.27u b=0
-xqth vcc nt vb_tail gnd npn13G2 Nx=1
-xrth vb_tail gnd gnd rppd w=1u l=30u b=0
+xmlst nt nt tc gnd sg13_hv_nmos w=20u l=0.5u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xqth gfc nt vb_tail gnd npn13G2 Nx=1
+xrth vb_tail gnd gnd rhigh w=1u l=22u b=0
 xrtb vb_tail nbt gnd rppd w=1u l=0.5u b=0
 xcct nt gnd cap_cmim w=12u l=12u
 xcdt vb_tail gnd cap_cmim w=20u l=20u
@@ -41,15 +47,21 @@ xcdt vb_tail gnd cap_cmim w=20u l=20u
 xrgx ngx ngy gnd rppd w=1u l=30.5u b=0
 xqd1 ngy ngy ngz gnd npn13G2 Nx=1
 xqd2 ngz ngz gnd gnd npn13G2 Nx=1
-xqgf vcc ngx vb_gm gnd npn13G2 Nx=1
-xqm2 vb_gm nref em2 gnd npn13G2 Nx=1
+xqgf gfc ngx vb_gm gnd npn13G2 Nx=1
+* One Vgs off vcc keeps this follower and both helpers under 1.5 V at 3.6 V
+xmcgf vcc vcc gfc gnd sg13_hv_nmos w=20u l=0.5u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xqm2 m2c nref em2 gnd npn13G2 Nx=1
 xrm2 em2 gnd gnd rppd w=1u l=3.58u b=0
+xmcm2 vb_gm vb_gm m2c gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.7p as=2.7p pd=14u ps=14u
 xcdg vb_gm gnd cap_cmim w=20u l=20u
 
 * QUAD BASE VOLTAGE
-* 0.86 of vcc: the loads drop a fixed 0.5 V, so the quad base must follow vcc closely
-* to hold base-collector forward bias under 0.3 V at 3.0 V and Vce under 1.5 V at 3.6 V.
-xrqa vcc vb_quad gnd rppd w=1u l=10.5u b=0
-xrqb vb_quad gnd gnd rppd w=1u l=66u b=0
+* 0.42 of vcc plus one PMOS Vsg: 2.48 V at 3.0 V holds the quad base-collector forward
+* bias under 0.3 V, and 2.72 V at 3.6 V holds the gm pair under 1.5 V. The PMOS follower
+* sinks, so its 100 uA pull-up must exceed the quad base current, 45 uA hot.
+xrqa vcc qx gnd rhigh w=1u l=87u b=0
+xrqb qx gnd gnd rhigh w=1u l=63u b=0
+xmpq vb_quad pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xmfq gnd qx vb_quad vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 xcdq vb_quad gnd cap_cmim w=20u l=20u
 .ends bias_gen

@@ -62,9 +62,10 @@ module cal_ctrl_tb;
 
   always @(clk or negedge rst_n) begin
     #0.5;
-    if (reset_seen && $isunknown({busy, done, code})) begin
+    // Test each output on its own, because Icarus 13 reports a concatenation of wires as unknown.
+    if (reset_seen && ($isunknown(busy) || $isunknown(done) || $isunknown(code))) begin
       unknown_outputs++;
-      $display("FAIL unknown output at %0t ns: busy=%b done=%b code=%b", $time, busy, done, code);
+      $display("FAIL unknown output at %0.1f ns: busy=%b done=%b code=%b", $realtime, busy, done, code);
     end
   end
 
@@ -194,6 +195,27 @@ module cal_ctrl_tb;
   endtask
 
   // SEQUENCE
+  // Nulls for the restart case, and bracket centres within 8 codes of them
+  function automatic int restart_null(input int n);
+    case (n)
+      0: return -31;
+      1: return -9;
+      2: return 0;
+      3: return 6;
+      default: return 30;
+    endcase
+  endfunction
+
+  function automatic int restart_centre(input int n);
+    case (n)
+      0: return -26;
+      1: return -13;
+      2: return 5;
+      3: return 1;
+      default: return 31;
+    endcase
+  endfunction
+
   initial begin
     int cycles;
 
@@ -277,17 +299,16 @@ module cal_ctrl_tb;
     if (done !== 1'b0)
       fail("done not cleared by load");
     pulse_start(1'b0);
-    repeat (4) @(negedge clk);
-    cycles = code;
-    @(negedge clk);
+    repeat (5) @(negedge clk);
     load = 1'b1;
     code_in = 6'sd0;
     @(negedge clk);
     load = 1'b0;
+    @(negedge clk);
     if (busy !== 1'b1)
       fail("load during a search stopped it");
     wait_done(cycles);
-    check_result(cycles + 6, 64);
+    check_result(cycles + 7, 64);
 
     // Load and start on the same edge take the loaded code as the centre.
     null_quarters = -4 * 25;
@@ -307,8 +328,8 @@ module cal_ctrl_tb;
     begin_case("start_during_search");
     for (int s = V_SHAPE; s <= PARABOLA; s++) begin
       shape = s;
-      foreach ('{-31, -9, 0, 6, 30}[n]) begin
-        null_quarters = 4 * '{-31, -9, 0, 6, 30}[n] + n;
+      for (int n = 0; n < 5; n++) begin
+        null_quarters = 4 * restart_null(n) + n;
         for (int k = 0; k <= 17; k++) begin
           pulse_start(1'b0);
           repeat (k) @(negedge clk);
@@ -317,7 +338,7 @@ module cal_ctrl_tb;
           check_result(cycles, 64);
         end
         for (int k = 0; k <= 11; k++) begin
-          load_code('{-31, -9, 0, 6, 30}[n] + 5);
+          load_code(restart_centre(n));
           pulse_start(1'b1);
           repeat (k) @(negedge clk);
           pulse_start(1'b1);
