@@ -54,10 +54,10 @@ let gb = vecmax(v(xdut.inj_b)-v(xdut.xcore.gb0))
 let tl = vecmax(v(xdut.xcore.tail)-v(xdut.xcore.t0))
 
 * BIAS GENERATOR
-let b1 = vecmax(v(xdut.xbias.rc)-v(xdut.xbias.eref))
+let b1 = vecmax(v(xdut.xbias.xref.rc)-v(xdut.xbias.xref.eref))
 let b2 = vecmax(v(xdut.xbias.gfc)-v(xdut.xbias.nref))
 let b3 = vecmax(v(xdut.xbias.m1c)-v(xdut.xbias.em1))
-let b4 = vecmax(v(xdut.xbias.tc)-v(xdut.xbias.et))
+let b4 = vecmax(v(xdut.xbias.xtref.rc)-v(xdut.xbias.xtref.eref))
 let b5 = vecmax(v(xdut.xbias.gfc)-v(xdut.vb_tail))
 let b6 = vecmax(v(xdut.xbias.gfc)-v(xdut.vb_gm))
 let b7 = vecmax(v(xdut.xbias.m2c)-v(xdut.xbias.em2))

@@ -63,32 +63,32 @@ let errors = 0
 let worst = 0
 let bad_level = 0
 let i = 0
-while i < length(kidx)
+while i lt length(kidx)
   let tf = 5e-9 + kidx[i]*10e-9 + 50e-12
   let t3 = tf + 3e-9
   let t5 = tf + 4.9e-9
   meas tran v3 find v(lower) at=$&t3
   meas tran v5 find v(lower) at=$&t5
-  let got = v5 > half
+  let got = v5 gt half
   if got ne expect[i]
     let errors = errors + 1
     let kk = kidx[i]
     echo wrong decision at k = $&kk got $&got
   end
-  if abs(v3 - v5) > 0.1*vd
+  if abs(v3 - v5) gt 0.1*vd
     let errors = errors + 1
     let kk = kidx[i]
     echo output not settled 3 ns after edge k = $&kk
   end
-  if (v5 > 0.1*vd) and (v5 < 0.9*vd)
+  if (v5 gt 0.1*vd) and (v5 lt 0.9*vd)
     let bad_level = bad_level + 1
   end
   let tc = -1
   let tend = tf + 4.9e-9
   meas tran tc when v(lower)=$&half cross=last from=$&tf to=$&tend
-  if tc > 0
+  if tc gt 0
     let delay = tc - tf + 50e-12
-    if delay > worst
+    if delay gt worst
       let worst = delay
     end
   end

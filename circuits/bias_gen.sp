@@ -1,17 +1,9 @@
 * Beta-helper mirror bias from the bench reference current
+
 .subckt bias_gen vcc gnd iref vb_tail vb_gm vb_quad ib_dac ib_det
 
 * REFERENCE
-* The helper puts two Vbe on the reference collector, 2 V cold, above the 1.5 V
-* that every HBT must keep. An hv nMOS diode in series takes one Vgs back off.
-xqref rc nref eref gnd npn13G2 Nx=1
-xrref eref gnd gnd rppd w=1u l=3.58u b=0
-xmlsr iref iref rc gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.7p as=2.7p pd=14u ps=14u
-xqhlp gfc iref nref gnd npn13G2 Nx=1
-* 30 uA of helper current is ample for the mirror bases
-xrhlp nref gnd gnd rhigh w=1u l=22u b=0
-* Compensation of the helper loop at the high-impedance reference node
-xccref iref gnd cap_cmim w=12u l=12u
+xref iref iref nref gfc gnd beta_ref re_l=3.58u re_w=1u
 
 * PMOS MIRROR
 * 1 kohm units at 100 uA, the reference's own density, feed the PMOS diode
@@ -32,13 +24,8 @@ xmpdet ib_det pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=
 
 * TAIL REFERENCE
 * One Nx=1 unit at 0.5 mA over 200 ohm, the density and drop of each Nx=2 tail device
-xqt tc nbt et gnd npn13G2 Nx=1
-xrt et gnd gnd rppd w=2u l=1.27u b=0
-xmlst nt nt tc gnd sg13_hv_nmos w=20u l=0.5u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xqth gfc nt vb_tail gnd npn13G2 Nx=1
-xrth vb_tail gnd gnd rhigh w=1u l=22u b=0
-xrtb vb_tail nbt gnd rppd w=1u l=0.5u b=0
-xcct nt gnd cap_cmim w=12u l=12u
+* 2.4 pF sets the dominant pole under the one of the tail bases on vb_tail
+xtref nt nt vb_tail gfc gnd beta_ref re_l=1.27u re_w=2u ls_ng=8 cc_w=40u
 xcdt vb_tail gnd cap_cmim w=20u l=20u
 
 * GM BASE VOLTAGE

@@ -59,13 +59,13 @@ xrfs_p fs_p_e gnd gnd rppd w=1u l=3.5u b=0 m=1
 xrfs_n fs_n_e gnd gnd rppd w=1u l=3.5u b=0 m=1
 
 * SQUARER
-* Two pairs with a 1:2 emitter area ratio; the summed current of the large devices rises as the square of the input.
-xqa1 vcc sq_p sqa_e gnd npn13G2 Nx=1
-xqa2 square sq_n sqa_e gnd npn13G2 Nx=1
-xqa3 square sq_n sqa_e gnd npn13G2 Nx=1
-xqb1 vcc sq_n sqb_e gnd npn13G2 Nx=1
-xqb2 square sq_p sqb_e gnd npn13G2 Nx=1
-xqb3 square sq_p sqb_e gnd npn13G2 Nx=1
+* Two pairs with a 1:2 emitter area ratio. At 40 GHz the summed current of the single devices rises with the input power.
+xqa1 square sq_p sqa_e gnd npn13G2 Nx=1
+xqa2 vcc sq_n sqa_e gnd npn13G2 Nx=1
+xqa3 vcc sq_n sqa_e gnd npn13G2 Nx=1
+xqb1 square sq_n sqb_e gnd npn13G2 Nx=1
+xqb2 vcc sq_p sqb_e gnd npn13G2 Nx=1
+xqb3 vcc sq_p sqb_e gnd npn13G2 Nx=1
 xqta sqa_e bias ta_e gnd npn13G2 Nx=1
 xrta ta_e gnd gnd rppd w=1u l=7.7u b=0 m=1
 xqtb sqb_e bias tb_e gnd npn13G2 Nx=1
@@ -74,7 +74,7 @@ xrtb tb_e gnd gnd rppd w=1u l=7.7u b=0 m=1
 * OUTPUT FOLD AND FILTER
 xmd square square vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 ad=2e-12 as=3e-12 pd=9u ps=13u
 xmo fold square vcc vcc sg13_hv_pmos w=6u l=0.5u ng=2 ad=1.5e-12 as=2.3e-12 pd=7u ps=10u
-xro fold fold_d gnd rppd w=1u l=21.2u b=0 m=1   ; 5.5k sets the output level
+xro fold fold_d gnd rppd w=1u l=30u b=0 m=1   ; 7.8k sets the output level
 xqd fold_d fold_d gnd gnd npn13G2 Nx=1   ; cancels the follower's Vbe
 xc1 fold gnd cap_cmim w=7u l=7u
 xr2 fold filter gnd rppd w=1u l=12.7u b=0 m=1
@@ -86,19 +86,19 @@ xros os_e gnd gnd rppd w=1u l=7.7u b=0 m=1
 * REPLICA
 xrcm_p sq_p replica_in gnd rppd w=1u l=19.2u b=0 m=1
 xrcm_n sq_n replica_in gnd rppd w=1u l=19.2u b=0 m=1
-xra1 vcc replica_in ra_e gnd npn13G2 Nx=1
-xra2 rsquare replica_in ra_e gnd npn13G2 Nx=1
-xra3 rsquare replica_in ra_e gnd npn13G2 Nx=1
-xrb1 vcc replica_in rb_e gnd npn13G2 Nx=1
-xrb2 rsquare replica_in rb_e gnd npn13G2 Nx=1
-xrb3 rsquare replica_in rb_e gnd npn13G2 Nx=1
+xra1 rsquare replica_in ra_e gnd npn13G2 Nx=1
+xra2 vcc replica_in ra_e gnd npn13G2 Nx=1
+xra3 vcc replica_in ra_e gnd npn13G2 Nx=1
+xrb1 rsquare replica_in rb_e gnd npn13G2 Nx=1
+xrb2 vcc replica_in rb_e gnd npn13G2 Nx=1
+xrb3 vcc replica_in rb_e gnd npn13G2 Nx=1
 xqrta ra_e bias rta_e gnd npn13G2 Nx=1
 xrrta rta_e gnd gnd rppd w=1u l=7.7u b=0 m=1
 xqrtb rb_e bias rtb_e gnd npn13G2 Nx=1
 xrrtb rtb_e gnd gnd rppd w=1u l=7.7u b=0 m=1
 xmrd rsquare rsquare vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 ad=2e-12 as=3e-12 pd=9u ps=13u
 xmro rfold rsquare vcc vcc sg13_hv_pmos w=6u l=0.5u ng=2 ad=1.5e-12 as=2.3e-12 pd=7u ps=10u
-xrro rfold rfold_d gnd rppd w=1u l=21.2u b=0 m=1
+xrro rfold rfold_d gnd rppd w=1u l=30u b=0 m=1
 xqrd rfold_d rfold_d gnd gnd npn13G2 Nx=1
 xrc1 rfold gnd cap_cmim w=7u l=7u
 xrr2 rfold rfilter gnd rppd w=1u l=12.7u b=0 m=1

@@ -11,53 +11,73 @@
 .param vdd=3.6
 .param vdig=1.32
 .include cells.spice
-.subckt gimsal vcc vdig gnd if_p if_n lo_p lo_n rf_p rf_n iref clk rst_n det_en c0 c1 c2 c3 c4 c5 lower
-xcifp if_p gm_p cap_cmim w=36.5u l=36.5u
-xcifn if_n gm_n cap_cmim w=36.5u l=36.5u
-xclop lo_p qb_p cap_cmim w=26u l=26u
-xclon lo_n qb_n cap_cmim w=26u l=26u
-xcrfp out_p rf_p cap_cmim w=26u l=26u
-xcrfn out_n rf_n cap_cmim w=26u l=26u
-xcore vcc gnd gm_p gm_n qb_p qb_n out_p out_n inj_a inj_b vb_tail vb_gm vb_quad mixer_core
-xbias vcc gnd iref vb_tail vb_gm vb_quad ib_dac ib_det bias_gen
-.ends gimsal
 vcc vcc 0 {vdd}
-vdig vdig 0 {vdig}
-iref vcc iref 100u
-rrefout vcc iref 1meg
-.param p_if_dbm=-20
-.param a_if={sqrt(8*100*1e-3*10**(p_if_dbm/10))/2}
-vifp sp vcm sin(0 {a_if} 1g)
-vifn sn vcm sin(0 {-a_if} 1g)
-vcm vcm 0 1.5
-rsp sp if_p 50
-rsn sn if_n 50
-.param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g)
-rlo los lo_in 50
-xlob lo_in 0 lo_p lo_n lo_balun
-xrfb rf_p rf_n 0 rf_out rf_balun
-rload rf_out 0 50
-vclk clk 0 0
-vrst rst_n 0 0
-vden det_en 0 0
-vcode code 0 0
-xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref clk rst_n det_en code code code code code code lower gimsal
+vgfc gfc_src 0 {vdd-1.2}
+rgfc gfc_src gfc 1k
+iref vcc col1 100u
+rref vcc col1 1meg
+xr1 col1 hb1 nb1 gfc 0 beta_ref re_l=3.58u re_w=1u
+lbrk1 col1 hb1 1g
+cinj1 inj1 hb1 1
+vinj1 inj1 0 dc 0 ac 1
+xqm1 m1c nb1 em1 0 npn13G2 Nx=1
+xrm1 em1 0 0 rppd w=1u l=3.58u b=0
+vm1 m1c 0 0.6
+xqm2 m2c nb1 em2 0 npn13G2 Nx=1
+xrm2 em2 0 0 rppd w=1u l=3.58u b=0
+vm2 m2c 0 0.6
+it vcc col2 500u
+rt vcc col2 200k
+xr2 col2 hb2 vbt gfc 0 beta_ref re_l=1.27u re_w=2u ls_ng=8 cc_w=40u
+lbrk2 col2 hb2 1g
+cinj2 inj2 hb2 1
+vinj2 inj2 0 dc 0 ac 1
+xcdt vbt 0 cap_cmim w=20u l=20u
+xt0 tl vbt t0 0 npn13G2 Nx=2
+xt1 tl vbt t1 0 npn13G2 Nx=2
+xt2 tl vbt t2 0 npn13G2 Nx=2
+xt3 tl vbt t3 0 npn13G2 Nx=2
+xt4 tl vbt t4 0 npn13G2 Nx=2
+xt5 tl vbt t5 0 npn13G2 Nx=2
+xt6 tl vbt t6 0 npn13G2 Nx=2
+xt7 tl vbt t7 0 npn13G2 Nx=2
+xt8 tl vbt t8 0 npn13G2 Nx=2
+xt9 tl vbt t9 0 npn13G2 Nx=2
+xrt0 t0 0 0 rppd w=4u l=1.27u b=0
+xrt1 t1 0 0 rppd w=4u l=1.27u b=0
+xrt2 t2 0 0 rppd w=4u l=1.27u b=0
+xrt3 t3 0 0 rppd w=4u l=1.27u b=0
+xrt4 t4 0 0 rppd w=4u l=1.27u b=0
+xrt5 t5 0 0 rppd w=4u l=1.27u b=0
+xrt6 t6 0 0 rppd w=4u l=1.27u b=0
+xrt7 t7 0 0 rppd w=4u l=1.27u b=0
+xrt8 t8 0 0 rppd w=4u l=1.27u b=0
+xrt9 t9 0 0 rppd w=4u l=1.27u b=0
+vtl tl 0 0.6
 .control
 set num_threads=1
-save v(rf_out) i(vcc) v(vcc)
-tran 0.5p 3n 2n 0.5p
-linearize v(rf_out) i(vcc) v(vcc)
-let tt = time - time[0]
-let vr = v(rf_out)
-let usb_re = mean(vr*cos(2*pi*41e9*tt))*2
-let usb_im = mean(vr*sin(2*pi*41e9*tt))*2
-let usb_dbm = 10*log10((usb_re^2+usb_im^2)/100/1e-3)
-let gain = usb_dbm + 20
-let power = -mean(i(vcc)*v(vcc))*1e3
-echo "gain_db = $&gain"
-echo "usb_dbm = $&usb_dbm"
-echo "power_mw = $&power"
+ac dec 50 1k 100g
+let lg1 = -v(col1)/v(hb1)
+let lg2 = -v(col2)/v(hb2)
+let db1 = db(lg1)
+let db2 = db(lg2)
+let ph1 = 180/pi*cph(lg1)
+let ph2 = 180/pi*cph(lg2)
+meas ac fu1 when db1=0 fall=1
+meas ac fu2 when db2=0 fall=1
+meas ac p1 find ph1 at=fu1
+meas ac p2 find ph2 at=fu2
+let pm1 = 180 + p1
+let pm2 = 180 + p2
+let dc1 = db1[0]
+let dc2 = db2[0]
+compose pm_all values $&pm1 $&pm2
+let pm = vecmin(pm_all)
+echo "reference_loop_gain_db = $&dc1"
+echo "reference_phase_margin_deg = $&pm1"
+echo "tail_loop_gain_db = $&dc2"
+echo "tail_phase_margin_deg = $&pm2"
+echo "phase_margin_deg = $&pm"
 .endc
 .param vdd=3.6
 .param vdig=1.32
