@@ -28,7 +28,7 @@ rload rf_out 0 50
 
 * LOGIC SIDE IDLE
 vclk clk 0 0
-vrst rst_n 0 0
+vrst rst_n 0 {vdig}
 vden det_en 0 0
 vcode code 0 0
 

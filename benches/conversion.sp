@@ -27,9 +27,9 @@ xrfb rf_p rf_n 0 rf_out rf_balun
 rload rf_out 0 50
 
 * LOGIC SIDE IDLE
-* code 0 and detector off, as after a calibration has ended
+* code 0, reset released and detector off, as after a calibration has ended
 vclk clk 0 0
-vrst rst_n 0 0
+vrst rst_n 0 {vdig}
 vden det_en 0 0
 vcode code 0 0
 

@@ -1,4 +1,3 @@
-* Gimsal up-converter: core, bias, trim, detector and comparator with their coupling capacitors
 .subckt gimsal vcc vdig gnd if_p if_n lo_p lo_n rf_p rf_n iref clk rst_n det_en c0 c1 c2 c3 c4 c5 lower
 
 * COUPLING
@@ -14,4 +13,11 @@ xcrfn out_n rf_n cap_cmim w=26u l=26u
 * CORE AND BIAS
 xcore vcc gnd gm_p gm_n qb_p qb_n out_p out_n inj_a inj_b vb_tail vb_gm vb_quad mixer_core
 xbias vcc gnd iref vb_tail vb_gm vb_quad ib_dac ib_det bias_gen
+
+* TRIM
+xdac vcc vdig gnd ib_dac c0 c1 c2 c3 c4 c5 inj_a inj_b trim_dac
+
+* CALIBRATION SENSE
+xdet vcc gnd det_en out_p out_n ib_det det_p det_n detector
+xcmp vdig gnd clk rst_n det_p det_n lower comparator
 .ends gimsal

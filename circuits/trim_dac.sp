@@ -7,10 +7,18 @@
 .subckt dac_level_shift vdig rail gnd in out out_n
 xinv1 in_n in vdig gnd sg13g2_inv_1
 xinv2 in_b in_n vdig gnd sg13g2_inv_1
-xmn1 out_n in_b gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 ad=2p as=2p pd=9u ps=9u
-xmn2 out in_n gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 ad=2p as=2p pd=9u ps=9u
-xmp1 out_n out rail rail sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.25p as=0.25p pd=2u ps=2u  $ weak against the pull-downs driven at 1.08 V
-xmp2 out out_n rail rail sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.25p as=0.25p pd=2u ps=2u
+xmn1 latch_n in_b gnd gnd sg13_hv_nmos w=8u l=0.45u ng=1 ad=4p as=4p pd=17u ps=17u
+xmn2 latch in_n gnd gnd sg13_hv_nmos w=8u l=0.45u ng=1 ad=4p as=4p pd=17u ps=17u
+xmp1 latch_n latch rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=3u ps=3u  $ weak against the pull-downs driven at 1.08 V
+xmp2 latch latch_n rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=3u ps=3u
+
+* Each output follows the fast falling edge of the latch when it rises and the slow rising edge when it
+* falls. The switch that turns on therefore does so before the other turns off, and the sink below
+* never saturates during a code change.
+xmpo1 out latch_n rail rail sg13_hv_pmos w=2u l=0.45u ng=1 ad=1p as=1p pd=5u ps=5u
+xmno1 out latch_n gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=3u ps=3u
+xmpo2 out_n latch rail rail sg13_hv_pmos w=2u l=0.45u ng=1 ad=1p as=1p pd=5u ps=5u
+xmno2 out_n latch gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=3u ps=3u
 .ends dac_level_shift
 
 .subckt trim_dac vcc vdig gnd ib_dac c0 c1 c2 c3 c4 c5 inj_a inj_b

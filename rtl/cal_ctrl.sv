@@ -69,8 +69,8 @@ module cal_ctrl (
   assign first_probe_if_high = clamp(7'(centre_if_high) - quarter_step);
   assign first_probe_if_not  = clamp(7'(centre_if_not) - quarter_step);
 
-  // Decision 2 arrives from the falling edge and only steers these final muxes,
-  // so the half-cycle path is lower -> select -> register.
+  // Decision 2 comes from the falling edge, so it only drives the select of the last muxes
+  // to keep the half-cycle path short.
   logic              go_high;
   logic signed [5:0] centre_next;
   logic signed [5:0] first_probe_next;

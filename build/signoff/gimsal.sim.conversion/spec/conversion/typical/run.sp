@@ -20,6 +20,9 @@ xcrfp out_p rf_p cap_cmim w=26u l=26u
 xcrfn out_n rf_n cap_cmim w=26u l=26u
 xcore vcc gnd gm_p gm_n qb_p qb_n out_p out_n inj_a inj_b vb_tail vb_gm vb_quad mixer_core
 xbias vcc gnd iref vb_tail vb_gm vb_quad ib_dac ib_det bias_gen
+xdac vcc vdig gnd ib_dac c0 c1 c2 c3 c4 c5 inj_a inj_b trim_dac
+xdet vcc gnd det_en out_p out_n ib_det det_p det_n detector
+xcmp vdig gnd clk rst_n det_p det_n lower comparator
 .ends gimsal
 vcc vcc 0 {vdd}
 vdig vdig 0 {vdig}
@@ -39,7 +42,7 @@ xlob lo_in 0 lo_p lo_n lo_balun
 xrfb rf_p rf_n 0 rf_out rf_balun
 rload rf_out 0 50
 vclk clk 0 0
-vrst rst_n 0 0
+vrst rst_n 0 {vdig}
 vden det_en 0 0
 vcode code 0 0
 xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref clk rst_n det_en code code code code code code lower gimsal
