@@ -49,15 +49,15 @@ let fusb = 41e9
 let a_re = mean(vr*cos(2*pi*fusb*tt))
 let a_im = mean(vr*sin(2*pi*fusb*tt))
 let usb = sqrt(a_re^2+a_im^2)
-let worst = -200
+let spurs = vector(6)
+let n = 0
 foreach fs 40.9e9 41.1e9 39.9e9 40.1e9 38.9e9 39.1e9
   let s_re = mean(vr*cos(2*pi*$fs*tt))
   let s_im = mean(vr*sin(2*pi*$fs*tt))
-  let spur = 20*log10(sqrt(s_re^2+s_im^2)/usb)
-  if spur > worst
-    let worst = spur
-  end
+  let spurs[n] = 20*log10(sqrt(s_re^2+s_im^2)/usb)
+  let n = n + 1
 end
+let worst = vecmax(spurs)
 echo "spur_dbc = $&worst"
 .endc
 .end

@@ -1,1 +1,1 @@
-cd /var/tmp/signoff-ihxij_c2/main && patch -p1 --batch --forward -i /work/main/tests/faults/logic_wrong_direction.patch
+cd /var/tmp/signoff-01xn06hh/main && patch -p1 --batch --forward -i /work/main/tests/faults/logic_wrong_direction.patch

@@ -1,1 +1,1 @@
-cd /var/tmp/signoff-2brdk0rd/main && patch -p1 --batch --forward -i /work/main/tests/faults/short_load.patch
+cd /var/tmp/signoff-gvl_483d/main && patch -p1 --batch --forward -i /work/main/tests/faults/short_load.patch

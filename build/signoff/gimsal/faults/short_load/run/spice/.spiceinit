@@ -6,4 +6,4 @@ osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-setcs sourcepath = ( $sourcepath '/var/tmp/signoff-2brdk0rd/main' )
+setcs sourcepath = ( $sourcepath '/var/tmp/signoff-gvl_483d/main' )

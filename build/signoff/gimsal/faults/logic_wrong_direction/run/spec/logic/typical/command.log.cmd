@@ -1,1 +1,1 @@
-cd /var/tmp/signoff-ihxij_c2/main && bash -e -o pipefail -c 'tclsh tests/logic/run.tcl build/logic'
+cd /var/tmp/signoff-01xn06hh/main && bash -e -o pipefail -c 'tclsh tests/logic/run.tcl build/logic'

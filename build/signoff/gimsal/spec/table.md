@@ -14,7 +14,7 @@
 | Largest forward base-collector voltage of a quad HBT over the LO cycle (transistors) | at most 0.3 |  | V |  |  |  | not measured |
 | Whole circuit with its logic: bracket calibration, then the upper sideband over LO at -12 dBm IF (transistors) | at least 40 |  | dB |  |  |  | not measured |
 | Whole circuit from supply ramp and reset through the full search, then the upper sideband over LO (transistors) | at least 40 |  | dB |  |  |  | not measured |
-| Least phase margin over the feedback loops of the design (transistors) | at least 45 | 62.961 | deg | fast_cold | 62.961 | 70.766 | met on the schematic |
+| Least phase margin over the feedback loops of the design (transistors) | at least 45 | 62.961 | deg | fast_cold | 62.961 | 70.767 | met on the schematic |
 | Failed checks of the self-checking bench around the model, and of the reset test | at most 0 | 0 | checks | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
