@@ -1,158 +1,0 @@
-* The cells of bench ripple
-* lo_balun
-.subckt lo_balun lo_in gnd lo_p lo_n
-.param q_l=15 f_lo=40e9
-.param l_pri=200p l_sec=90p k_bal=0.8
-xrterm lo_in gnd gnd rppd w=4u l=0.5u b=0
-lpri lo_in pri_r {l_pri}
-rpri pri_r gnd {2*3.14159265*f_lo*l_pri/q_l}
-lsec lo_p sec_r {l_sec}
-rsec sec_r lo_n {2*3.14159265*f_lo*l_sec/q_l}
-kbal lpri lsec {k_bal}
-.ends lo_balun
-
-* rf_balun
-.subckt rf_balun rf_p rf_n gnd rf_out
-.param q_l=15 f_rf=41e9
-.param l_pri=350p l_sec=90p k_bal=0.8
-lpri rf_p pri_r {l_pri}
-rpri pri_r rf_n {2*3.14159265*f_rf*l_pri/q_l}
-lsec rf_out sec_r {l_sec}
-rsec sec_r gnd {2*3.14159265*f_rf*l_sec/q_l}
-kbal lpri lsec {k_bal}
-.ends rf_balun
-
-* mixer_core
-.subckt mixer_core vcc gnd if_p if_n lo_p lo_n out_p out_n inj_a inj_b vb_tail vb_gm vb_quad
-xrl_p vcc out_p gnd rppd w=10u l=3.58u b=0
-xrl_n vcc out_n gnd rppd w=10u l=3.58u b=0
-xq1a out_p lo_p inj_a gnd npn13G2 nx=1
-xq1b out_p lo_p inj_a gnd npn13G2 nx=1
-xq1c out_p lo_p inj_a gnd npn13G2 nx=1
-xq1d out_p lo_p inj_a gnd npn13G2 nx=1
-xq2a out_n lo_n inj_a gnd npn13G2 nx=1
-xq2b out_n lo_n inj_a gnd npn13G2 nx=1
-xq2c out_n lo_n inj_a gnd npn13G2 nx=1
-xq2d out_n lo_n inj_a gnd npn13G2 nx=1
-xq3a out_n lo_p inj_b gnd npn13G2 nx=1
-xq3b out_n lo_p inj_b gnd npn13G2 nx=1
-xq3c out_n lo_p inj_b gnd npn13G2 nx=1
-xq3d out_n lo_p inj_b gnd npn13G2 nx=1
-xq4a out_p lo_n inj_b gnd npn13G2 nx=1
-xq4b out_p lo_n inj_b gnd npn13G2 nx=1
-xq4c out_p lo_n inj_b gnd npn13G2 nx=1
-xq4d out_p lo_n inj_b gnd npn13G2 nx=1
-xrq_p vb_quad lo_p gnd rppd w=1u l=3.58u b=0
-xrq_n vb_quad lo_n gnd rppd w=1u l=3.58u b=0
-xga0 inj_a if_p ga0 gnd npn13G2 nx=1
-xga1 inj_a if_p ga1 gnd npn13G2 nx=1
-xga2 inj_a if_p ga2 gnd npn13G2 nx=1
-xga3 inj_a if_p ga3 gnd npn13G2 nx=1
-xga4 inj_a if_p ga4 gnd npn13G2 nx=1
-xga5 inj_a if_p ga5 gnd npn13G2 nx=1
-xga6 inj_a if_p ga6 gnd npn13G2 nx=1
-xga7 inj_a if_p ga7 gnd npn13G2 nx=1
-xga8 inj_a if_p ga8 gnd npn13G2 nx=1
-xga9 inj_a if_p ga9 gnd npn13G2 nx=1
-xrga0 ga0 tail gnd rppd w=2u l=1.27u b=0
-xrga1 ga1 tail gnd rppd w=2u l=1.27u b=0
-xrga2 ga2 tail gnd rppd w=2u l=1.27u b=0
-xrga3 ga3 tail gnd rppd w=2u l=1.27u b=0
-xrga4 ga4 tail gnd rppd w=2u l=1.27u b=0
-xrga5 ga5 tail gnd rppd w=2u l=1.27u b=0
-xrga6 ga6 tail gnd rppd w=2u l=1.27u b=0
-xrga7 ga7 tail gnd rppd w=2u l=1.27u b=0
-xrga8 ga8 tail gnd rppd w=2u l=1.27u b=0
-xrga9 ga9 tail gnd rppd w=2u l=1.27u b=0
-xgb0 inj_b if_n gb0 gnd npn13G2 nx=1
-xgb1 inj_b if_n gb1 gnd npn13G2 nx=1
-xgb2 inj_b if_n gb2 gnd npn13G2 nx=1
-xgb3 inj_b if_n gb3 gnd npn13G2 nx=1
-xgb4 inj_b if_n gb4 gnd npn13G2 nx=1
-xgb5 inj_b if_n gb5 gnd npn13G2 nx=1
-xgb6 inj_b if_n gb6 gnd npn13G2 nx=1
-xgb7 inj_b if_n gb7 gnd npn13G2 nx=1
-xgb8 inj_b if_n gb8 gnd npn13G2 nx=1
-xgb9 inj_b if_n gb9 gnd npn13G2 nx=1
-xrgb0 gb0 tail gnd rppd w=2u l=1.27u b=0
-xrgb1 gb1 tail gnd rppd w=2u l=1.27u b=0
-xrgb2 gb2 tail gnd rppd w=2u l=1.27u b=0
-xrgb3 gb3 tail gnd rppd w=2u l=1.27u b=0
-xrgb4 gb4 tail gnd rppd w=2u l=1.27u b=0
-xrgb5 gb5 tail gnd rppd w=2u l=1.27u b=0
-xrgb6 gb6 tail gnd rppd w=2u l=1.27u b=0
-xrgb7 gb7 tail gnd rppd w=2u l=1.27u b=0
-xrgb8 gb8 tail gnd rppd w=2u l=1.27u b=0
-xrgb9 gb9 tail gnd rppd w=2u l=1.27u b=0
-xrif_p vb_gm if_p gnd rppd w=1u l=3.58u b=0
-xrif_n vb_gm if_n gnd rppd w=1u l=3.58u b=0
-xt0 tail vb_tail t0 gnd npn13G2 nx=2
-xt1 tail vb_tail t1 gnd npn13G2 nx=2
-xt2 tail vb_tail t2 gnd npn13G2 nx=2
-xt3 tail vb_tail t3 gnd npn13G2 nx=2
-xt4 tail vb_tail t4 gnd npn13G2 nx=2
-xt5 tail vb_tail t5 gnd npn13G2 nx=2
-xt6 tail vb_tail t6 gnd npn13G2 nx=2
-xt7 tail vb_tail t7 gnd npn13G2 nx=2
-xt8 tail vb_tail t8 gnd npn13G2 nx=2
-xt9 tail vb_tail t9 gnd npn13G2 nx=2
-xrt0 t0 gnd gnd rppd w=4u l=1.27u b=0
-xrt1 t1 gnd gnd rppd w=4u l=1.27u b=0
-xrt2 t2 gnd gnd rppd w=4u l=1.27u b=0
-xrt3 t3 gnd gnd rppd w=4u l=1.27u b=0
-xrt4 t4 gnd gnd rppd w=4u l=1.27u b=0
-xrt5 t5 gnd gnd rppd w=4u l=1.27u b=0
-xrt6 t6 gnd gnd rppd w=4u l=1.27u b=0
-xrt7 t7 gnd gnd rppd w=4u l=1.27u b=0
-xrt8 t8 gnd gnd rppd w=4u l=1.27u b=0
-xrt9 t9 gnd gnd rppd w=4u l=1.27u b=0
-cw_outp out_p gnd 8f
-cw_outn out_n gnd 8f
-cw_lop lo_p gnd 5f
-cw_lon lo_n gnd 5f
-cw_inja inj_a gnd 6f
-cw_injb inj_b gnd 6f
-cw_tail tail gnd 10f
-.ends mixer_core
-
-* bias_gen
-.subckt beta_ref col hb nb gfc gnd re_l=3.58u re_w=1u ls_ng=2 cc_w=12u
-xqref rc nb eref gnd npn13G2 nx=1
-xrref eref gnd gnd rppd w={re_w} l={re_l} b=0
-xmls col col rc gnd sg13_hv_nmos w={5u*ls_ng} l=0.5u ng={ls_ng} ad={1.35p*ls_ng} as={1.35p*ls_ng} pd={7u*ls_ng} ps={7u*ls_ng}
-xqhlp gfc hb nb gnd npn13G2 nx=1
-xrhlp nb gnd gnd rhigh w=1u l=22u b=0
-xccol col gnd cap_cmim w={cc_w} l={cc_w}
-.ends beta_ref
-
-.subckt bias_gen vcc gnd iref vb_tail vb_gm vb_quad ib_dac ib_det
-xref iref iref nref gfc gnd beta_ref re_l=3.58u re_w=1u
-xqm1 m1c nref em1 gnd npn13G2 nx=1
-xrm1 em1 gnd gnd rppd w=1u l=3.58u b=0
-xmcm1 pd vb_gm m1c gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.7p as=2.7p pd=14u ps=14u
-xmpd pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xmpt0 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xmpt1 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xmpt2 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xmpt3 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xmpt4 nt pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xmpg ngx pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xmpdac ib_dac pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xmpdet ib_det pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xtref nt nt vb_tail gfc gnd beta_ref re_l=1.27u re_w=2u ls_ng=8 cc_w=40u
-xcdt vb_tail gnd cap_cmim w=20u l=20u
-xrgx ngx ngy gnd rppd w=1u l=30.5u b=0
-xqd1 ngy ngy ngz gnd npn13G2 nx=1
-xqd2 ngz ngz gnd gnd npn13G2 nx=1
-xqgf gfc ngx vb_gm gnd npn13G2 nx=1
-xmcgf vcc vcc gfc gnd sg13_hv_nmos w=20u l=0.5u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xqm2 m2c nref em2 gnd npn13G2 nx=1
-xrm2 em2 gnd gnd rppd w=1u l=3.58u b=0
-xmcm2 vb_gm vb_gm m2c gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.7p as=2.7p pd=14u ps=14u
-xcdg vb_gm gnd cap_cmim w=20u l=20u
-xrqa vcc qx gnd rhigh w=1u l=87u b=0
-xrqb qx gnd gnd rhigh w=1u l=63u b=0
-xmpq vb_quad pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xmfq gnd qx vb_quad vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
-xcdq vb_quad gnd cap_cmim w=20u l=20u
-.ends bias_gen

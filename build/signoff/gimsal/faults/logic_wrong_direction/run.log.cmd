@@ -1,1 +1,0 @@
-cd /var/tmp/signoff-01xn06hh/main && /opt/signoff/bin/signoff run signoff/gimsal.toml --only =spec --out /work/main/build/signoff/gimsal/faults/logic_wrong_direction/run -j 4 --seed 0 --items=logic_bench

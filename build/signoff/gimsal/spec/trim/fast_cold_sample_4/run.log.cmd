@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/gimsal/spec/trim/fast_cold_sample_4 && stdbuf -oL ngspice -b /work/main/build/signoff/gimsal/spec/trim/fast_cold_sample_4/run.sp

@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/gimsal/spec/trim/slow_cold_sample_1 && stdbuf -oL ngspice -b /work/main/build/signoff/gimsal/spec/trim/slow_cold_sample_1/run.sp

@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/gimsal/spec/trim/slow_hot_sample_2 && stdbuf -oL ngspice -b /work/main/build/signoff/gimsal/spec/trim/slow_hot_sample_2/run.sp
