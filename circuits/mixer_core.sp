@@ -107,12 +107,4 @@ xrt7 t7 gnd gnd rppd w=4u l=1.27u b=0
 xrt8 t8 gnd gnd rppd w=4u l=1.27u b=0
 xrt9 t9 gnd gnd rppd w=4u l=1.27u b=0
 
-* ESTIMATED WIRE LOAD
-cw_outp out_p gnd 8f
-cw_outn out_n gnd 8f
-cw_lop lo_p gnd 5f
-cw_lon lo_n gnd 5f
-cw_inja inj_a gnd 6f
-cw_injb inj_b gnd 6f
-cw_tail tail gnd 10f
 .ends mixer_core
