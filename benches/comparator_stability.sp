@@ -1,75 +1,65 @@
-* Gimsal comparator stability: auto-zero loops of one preamplifier, each opened at its stage's gate
+* Gimsal comparator stability: auto-zero loops of one half, each opened at its stage's gate
 
-* SUPPLY, BIAS AND AUTO-ZERO CONTROL
-vvdig vdig 0 {vdig}
-vaz az 0 {vdig}
-vazn az_n 0 0
-xbias vdig 0 vbias comp_bias
+* SUPPLY, BIAS AND PHASES
+vcz_vdig cz_vdig 0 {vdig}
+vcz_az cz_az 0 {vdig}
+vcz_lat cz_lat_n 0 {vdig}
+xcz_bias cz_vdig 0 cz_vbias comp_bias
 
 * DETECTOR OUTPUT AND REPLICA
-* emitter-follower outputs modelled as 1 kohm sources at mid common mode
-vin in_src 0 0.6
-rinp in_src in_p 1k
-rinn in_src in_n 1k
+* emitter-follower outputs as 1 kohm sources at mid common mode
+vcz_in cz_in_src 0 0.6
+rcz_inp cz_in_src cz_in_p 1k
+rcz_inn cz_in_src cz_in_n 1k
 
 * LOOP BREAKS
-* A 1 GH choke keeps the DC path from the feedback node to the gate and opens the loop at every
+* A 1 GH choke carries the DC from the feedback node to the gate and opens the loop at every
 * frequency of interest. The test signal reaches the gate through 1 F, differentially.
-vtp test_p 0 dc 0 ac 0.5
-vtn test_n 0 dc 0 ac 0.5 180
+vcz_tp cz_test_p 0 dc 0 ac 0.5
+vcz_tn cz_test_n 0 dc 0 ac 0.5 180
 
-* first stage loop open
-lb1p f1_p1 g1_p1 1g
-lb1n f1_n1 g1_n1 1g
-ct1p test_p g1_p1 1
-ct1n test_n g1_n1 1
-xpre1 vdig 0 vbias in_p in_n g1_p1 g1_n1 f1_p1 f1_n1 g2_1p g2_1n g2_1p g2_1n g3_1p g3_1n g3_1p g3_1n
-+ out1_p out1_n az az_n az az_n az az_n comp_preamp
-xload1 vdig 0 az_n out1_p out1_n load1_p load1_n comp_strongarm
+* first stage open
+lcz_b1p cz_f1_p1 cz_g1_p1 1g
+lcz_b1n cz_f1_n1 cz_g1_n1 1g
+ccz_t1p cz_test_p cz_g1_p1 1
+ccz_t1n cz_test_n cz_g1_n1 1
+xcz_pre1 cz_vdig 0 cz_vbias cz_in_p cz_in_n cz_g1_p1 cz_g1_n1 cz_f1_p1 cz_f1_n1 cz_g2_1p cz_g2_1n
++ cz_g2_1p cz_g2_1n cz_out1_p cz_out1_n cz_az cz_az comp_preamp
+xcz_load1 cz_vdig 0 cz_lat_n cz_out1_p cz_out1_n cz_load1_p cz_load1_n comp_strongarm
 
-* second stage loop open
-lb2p f2_p2 g2_p2 1g
-lb2n f2_n2 g2_n2 1g
-ct2p test_p g2_p2 1
-ct2n test_n g2_n2 1
-xpre2 vdig 0 vbias in_p in_n g1_2p g1_2n g1_2p g1_2n g2_p2 g2_n2 f2_p2 f2_n2 g3_2p g3_2n g3_2p g3_2n
-+ out2_p out2_n az az_n az az_n az az_n comp_preamp
-xload2 vdig 0 az_n out2_p out2_n load2_p load2_n comp_strongarm
-
-* third stage loop open
-lb3p f3_p3 g3_p3 1g
-lb3n f3_n3 g3_n3 1g
-ct3p test_p g3_p3 1
-ct3n test_n g3_n3 1
-xpre3 vdig 0 vbias in_p in_n g1_3p g1_3n g1_3p g1_3n g2_3p g2_3n g2_3p g2_3n g3_p3 g3_n3 f3_p3 f3_n3
-+ out3_p out3_n az az_n az az_n az az_n comp_preamp
-xload3 vdig 0 az_n out3_p out3_n load3_p load3_n comp_strongarm
-
-.ac dec 40 1e4 1e11
+* second stage open
+lcz_b2p cz_f2_p2 cz_g2_p2 1g
+lcz_b2n cz_f2_n2 cz_g2_n2 1g
+ccz_t2p cz_test_p cz_g2_p2 1
+ccz_t2n cz_test_n cz_g2_n2 1
+xcz_pre2 cz_vdig 0 cz_vbias cz_in_p cz_in_n cz_g1_2p cz_g1_2n cz_g1_2p cz_g1_2n cz_g2_p2 cz_g2_n2
++ cz_f2_p2 cz_f2_n2 cz_out2_p cz_out2_n cz_az cz_az comp_preamp
+xcz_load2 cz_vdig 0 cz_lat_n cz_out2_p cz_out2_n cz_load2_p cz_load2_n comp_strongarm
 
 .control
 set num_threads=1
-run
-let lg1 = -(v(f1_p1) - v(f1_n1))/(v(g1_p1) - v(g1_n1))
-let lg2 = -(v(f2_p2) - v(f2_n2))/(v(g2_p2) - v(g2_n2))
-let lg3 = -(v(f3_p3) - v(f3_n3))/(v(g3_p3) - v(g3_n3))
-let worst = 360
-let n = 1
-while n le 3
-  let mag = db(lg{$&n})
-  let phase = 180/pi*cph(lg{$&n})
-  meas ac funity when mag=0 fall=1
-  meas ac ph_unity find phase at=funity
-  meas ac dc_gain find mag at=1e4
-  let margin = 180 + ph_unity
-  let funity_mhz = funity/1e6
-  echo loop $&n dc_gain_db = $&dc_gain unity_mhz = $&funity_mhz margin_deg = $&margin
-  if margin lt worst
-    let worst = margin
+op
+print v(cz_vbias) v(cz_g1_p1) v(cz_g2_p2) v(xcz_pre1.d1_p) v(cz_out2_p) i(vcz_vdig)
+ac dec 40 1e4 1e11
+let cz_loop1 = -(v(cz_f1_p1) - v(cz_f1_n1))/(v(cz_g1_p1) - v(cz_g1_n1))
+let cz_loop2 = -(v(cz_f2_p2) - v(cz_f2_n2))/(v(cz_g2_p2) - v(cz_g2_n2))
+let cz_worst = 360
+let cz_n = 1
+while cz_n le 2
+  let cz_mag = db(cz_loop{$&cz_n})
+  let cz_phase = 180/pi*cph(cz_loop{$&cz_n})
+  meas ac cz_funity when cz_mag=0 fall=1
+  meas ac cz_ph_unity find cz_phase at=cz_funity
+  meas ac cz_dc_gain find cz_mag at=1e4
+  let cz_margin = 180 + cz_ph_unity
+  let cz_funity_mhz = cz_funity/1e6
+  echo loop $&cz_n dc_gain_db $&cz_dc_gain unity_mhz $&cz_funity_mhz margin_deg $&cz_margin
+  if cz_margin lt cz_worst
+    let cz_worst = cz_margin
   end
-  let n = n + 1
+  let cz_n = cz_n + 1
 end
-let phase_margin_deg = worst
+let phase_margin_deg = cz_worst
 echo phase_margin_deg = $&phase_margin_deg
 .endc
 .end

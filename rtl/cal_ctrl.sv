@@ -1,5 +1,5 @@
 // Bracketing search of the LO trim code from the detector comparisons.
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module cal_ctrl (
   input  logic              clk,
@@ -11,7 +11,11 @@ module cal_ctrl (
   input  logic              lower,      // present level below the one a cycle before
   output logic              busy,
   output logic              done,
-  output logic signed [5:0] code
+  output logic signed [5:0] code,
+  output logic              az_a,       // half a auto-zeroes, clock high
+  output logic              az_b,
+  output logic              lat_a,      // half a decides, clock low
+  output logic              lat_b
 );
 
   localparam logic signed [6:0] CODE_MIN = -7'sd32;
@@ -60,9 +64,10 @@ module cal_ctrl (
   logic signed [5:0] first_probe_if_not;
   logic              last_halving;
 
+  // When both probes read lower the response is not convex there, so m stays.
   assign low_wins       = !mid_lower && (probe_low != centre);
-  assign high_allowed   = !low_wins && (probe_high != centre);
-  assign centre_if_high = probe_high;
+  assign high_allowed   = probe_high != centre;
+  assign centre_if_high = !high_allowed ? centre_if_not : low_wins ? centre : probe_high;
   assign centre_if_not  = low_wins ? probe_low : centre;
   assign last_halving   = (step == 6'd2);
 
@@ -71,13 +76,13 @@ module cal_ctrl (
 
   // Decision 2 comes from the falling edge, so it only drives the select of the last muxes
   // to keep the half-cycle path short.
-  logic              go_high;
+  logic              high_lower;
   logic signed [5:0] centre_next;
   logic signed [5:0] first_probe_next;
 
-  assign go_high          = high_allowed && lower;
-  assign centre_next      = go_high ? centre_if_high : centre_if_not;
-  assign first_probe_next = go_high ? first_probe_if_high : first_probe_if_not;
+  assign high_lower       = lower;
+  assign centre_next      = high_lower ? centre_if_high : centre_if_not;
+  assign first_probe_next = high_lower ? first_probe_if_high : first_probe_if_not;
 
   // SEARCH CONTROL
   logic signed [5:0] start_centre;
@@ -153,5 +158,40 @@ module cal_ctrl (
     else if (state == PROBE_MID)
       mid_lower <= lower;
   end
+
+  // COMPARATOR PHASES
+  // Half a samples at one falling edge and decides at the next, while half b does the reverse,
+  // so both levels of a decision are taken at the same phase of the clock. Each enable changes
+  // only while the clock gate that it feeds is closed, so no phase can glitch.
+  logic sample_a;  // half a auto-zeroes in the coming high phase
+  logic sample_b;
+  logic decide_a;  // half a decides in the coming low phase
+  logic decide_b;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sample_a <= 1'b1;
+      sample_b <= 1'b1;
+    end else begin
+      sample_a <= !sample_a;
+      sample_b <= sample_a;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      decide_a <= 1'b0;
+      decide_b <= 1'b0;
+    end else begin
+      decide_a <= !sample_a;
+      decide_b <= !sample_b;
+    end
+  end
+
+  // Both halves auto-zero through reset, so that no preamplifier input floats at the operating point.
+  assign az_a  = (clk && sample_a) || !rst_n;
+  assign az_b  = (clk && sample_b) || !rst_n;
+  assign lat_a = !clk && decide_a;
+  assign lat_b = !clk && decide_b;
 
 endmodule

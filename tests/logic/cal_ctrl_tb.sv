@@ -12,10 +12,15 @@ module cal_ctrl_tb;
   wire               busy;
   wire               done;
   wire signed  [5:0] code;
+  wire               az_a;
+  wire               az_b;
+  wire               lat_a;
+  wire               lat_b;
 
   cal_ctrl dut (
     .clk(clk), .rst_n(rst_n), .start(start), .fine(fine), .load(load), .code_in(code_in),
-    .lower(lower), .busy(busy), .done(done), .code(code)
+    .lower(lower), .busy(busy), .done(done), .code(code),
+    .az_a(az_a), .az_b(az_b), .lat_a(lat_a), .lat_b(lat_b)
   );
 
   always #5 clk = ~clk;
@@ -23,14 +28,18 @@ module cal_ctrl_tb;
   // DETECTOR AND COMPARATOR MODEL
   // Levels are integers so that ties are exact. The null is placed in quarter codes.
   // One code step near the null is 8 units for the V shape and 16 for the parabola.
+  // Each half holds the level when its auto-zero ends and decides when its latch opens,
+  // so the search only works if the phases of the logic are right.
   localparam int V_SHAPE = 0;
   localparam int PARABOLA = 1;
 
   int     shape = V_SHAPE;
   int     null_quarters = 0;
   int     offset = 0;        // comparator offset in level units, positive favours lower
+  int     skew = 0;          // added to the offset of half a, taken from that of half b
   bit     tie_lower = 1'b0;  // how an exact tie resolves
-  longint previous_level = 0;
+  longint held_a = 0;
+  longint held_b = 0;
   int     ties = 0;
 
   function automatic longint level(input int value);
@@ -40,20 +49,21 @@ module cal_ctrl_tb;
     return distance * distance;
   endfunction
 
-  always @(negedge clk) begin
-    longint present;
-    longint margin;
-    if ($isunknown(code)) begin
-      lower <= 1'b0;
-    end else begin
-      present = level(code);
-      margin = previous_level + offset - present;
-      if (margin == 0)
-        ties++;
-      lower <= (margin > 0) || (margin == 0 && tie_lower);
-      previous_level = present;
-    end
-  end
+  function automatic longint present_level();
+    return $isunknown(code) ? 0 : level(code);
+  endfunction
+
+  task automatic decide(input longint held, input int half_offset);
+    longint margin = held + half_offset - present_level();
+    if (margin == 0)
+      ties++;
+    lower <= (margin > 0) || (margin == 0 && tie_lower);
+  endtask
+
+  always @(negedge az_a) held_a = present_level();
+  always @(negedge az_b) held_b = present_level();
+  always @(posedge lat_a) decide(held_a, offset + skew);
+  always @(posedge lat_b) decide(held_b, offset - skew);
 
   // UNKNOWN OUTPUT MONITOR
   int  failures = 0;
@@ -63,10 +73,92 @@ module cal_ctrl_tb;
   always @(clk or negedge rst_n) begin
     #0.5;
     // Test each output on its own, because Icarus 13 reports a concatenation of wires as unknown.
-    if (reset_seen && ($isunknown(busy) || $isunknown(done) || $isunknown(code))) begin
+    if (reset_seen && ($isunknown(busy) || $isunknown(done) || $isunknown(code) || $isunknown(az_a)
+                       || $isunknown(az_b) || $isunknown(lat_a) || $isunknown(lat_b))) begin
       unknown_outputs++;
-      $display("FAIL unknown output at %0.1f ns: busy=%b done=%b code=%b", $realtime, busy, done, code);
+      $display("FAIL unknown output at %0.1f ns: busy=%b done=%b code=%b az=%b%b lat=%b%b", $realtime,
+               busy, done, code, az_a, az_b, lat_a, lat_b);
     end
+  end
+
+  // PHASE MONITOR
+  // A phase may change only at a clock edge, at most once, and only in the direction that the edge
+  // allows: auto-zero opens at the rising edge and ends at the falling one, the latch the reverse.
+  // Windows that hold a reset edge are skipped.
+  localparam realtime PERIOD = 10.0;
+
+  int      phase_failures = 0;
+  int      phase_changes[4];
+  realtime phase_changed_at[4];
+  realtime sampled_at[2];
+  realtime reset_changed_at = -1.0;
+  realtime last_check = 0.0;
+  int      falling_edges = 0;  // since the last reset release
+
+  function automatic void note_phase(input int index);
+    phase_changes[index]++;
+    phase_changed_at[index] = $realtime;
+  endfunction
+
+  always @(az_a) note_phase(0);
+  always @(az_b) note_phase(1);
+  always @(lat_a) note_phase(2);
+  always @(lat_b) note_phase(3);
+  always @(rst_n) reset_changed_at = $realtime;
+
+  task automatic phase_fail(input string message);
+    phase_failures++;
+    failures++;
+    if (phase_failures <= 20)
+      $display("FAIL phases at %0.1f ns: %s", $realtime, message);
+  endtask
+
+  always @(clk) begin : phase_check
+    realtime edge_time;
+    bit      rising;
+    logic    value[4];
+    edge_time = $realtime;
+    rising = clk;
+    #0.1;
+    value = '{az_a, az_b, lat_a, lat_b};
+    for (int half = 0; half < 2; half++)
+      if (rst_n !== 1'b1)
+        sampled_at[half] = -1.0;
+      else if (!rising && phase_changes[half] != 0 && value[half] == 1'b0)
+        sampled_at[half] = edge_time;
+
+    if (!reset_seen || rst_n !== 1'b1 || reset_changed_at > last_check) begin
+      falling_edges = 0;
+    end else begin
+      if (!rising)
+        falling_edges++;
+      for (int k = 0; k < 4; k++) begin
+        if (phase_changes[k] > 1)
+          phase_fail($sformatf("phase %0d changed %0d times at one edge", k, phase_changes[k]));
+        else if (phase_changes[k] == 1 && phase_changed_at[k] != edge_time)
+          phase_fail($sformatf("phase %0d changed away from a clock edge", k));
+        else if (phase_changes[k] == 1 && (value[k] == rising) != (k < 2))
+          phase_fail($sformatf("phase %0d went %0d at a %s edge", k, value[k],
+                               rising ? "rising" : "falling"));
+      end
+      if ((az_a && lat_a) || (az_b && lat_b))
+        phase_fail("auto-zero and latch of one half overlap");
+      if (lat_a && lat_b)
+        phase_fail("both latches at once");
+      if (rising && falling_edges >= 1 && (az_a == az_b))
+        phase_fail($sformatf("auto-zero of both halves or of none (%b%b)", az_a, az_b));
+      if (!rising && falling_edges >= 2 && (lat_a == lat_b))
+        phase_fail($sformatf("latch of both halves or of none (%b%b)", lat_a, lat_b));
+
+      // a half decides exactly one period after it sampled
+      for (int half = 0; half < 2; half++)
+        if (!rising && phase_changes[half + 2] == 1 && value[half + 2] == 1'b1
+            && edge_time - sampled_at[half] != PERIOD)
+          phase_fail($sformatf("half %0d decided %0.1f ns after it sampled", half,
+                               edge_time - sampled_at[half]));
+    end
+    phase_changes = '{0, 0, 0, 0};
+    last_check = $realtime;
   end
 
   // CASE BOOKKEEPING
@@ -85,8 +177,8 @@ module cal_ctrl_tb;
   task automatic fail(input string message);
     failures++;
     case_failures++;
-    $display("FAIL %s: %s (shape %0d, null %0.2f codes, offset %0d, tie %s)", case_name, message,
-             shape, null_quarters / 4.0, offset, tie_lower ? "lower" : "not lower");
+    $display("FAIL %s: %s (shape %0d, null %0.2f codes, offset %0d, skew %0d, tie %s)", case_name,
+             message, shape, null_quarters / 4.0, offset, skew, tie_lower ? "lower" : "not lower");
   endtask
 
   task automatic end_case();
@@ -226,6 +318,9 @@ module cal_ctrl_tb;
     #1;
     if (busy !== 1'b0 || done !== 1'b0 || code !== 6'sd0)
       fail($sformatf("after reset busy=%b done=%b code=%b", busy, done, code));
+    // both halves auto-zero through reset, with the clock low as well
+    if ({az_a, az_b, lat_a, lat_b} !== 4'b1100)
+      fail($sformatf("in reset az=%b%b lat=%b%b", az_a, az_b, lat_a, lat_b));
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     repeat (2) @(negedge clk);
@@ -271,7 +366,30 @@ module cal_ctrl_tb;
     sweep_full(1'b0, -3, -6);
     end_case();
 
+    // Halves with offsets of opposite sign
+    begin_case("full_half_offsets_opposite");
+    skew = 3;
+    sweep_full(1'b0, 0, 0);
+    skew = -3;
+    sweep_full(1'b1, 0, 0);
+    skew = 0;
+    end_case();
+
     // BRACKET SEARCH
+    // Held codes two codes short of an end, with the null at the end
+    begin_case("bracket_held_near_ends");
+    for (int s = V_SHAPE; s <= PARABOLA; s++)
+      for (int tie = 0; tie <= 1; tie++) begin
+        shape = s;
+        offset = 0;
+        tie_lower = tie;
+        null_quarters = 4 * 31;
+        bracket_search(29);
+        null_quarters = -4 * 32;
+        bracket_search(-30);
+      end
+    end_case();
+
     begin_case("bracket_range_ends");
     for (int tie = 0; tie <= 1; tie++) begin
       sweep_bracket(-32, -32, tie, 0, 0);
