@@ -2,12 +2,14 @@ Gimsal conversion gain and DC power at -20 dBm IF and 0 dBm LO
 .include $ROOT/circuits/gimsal.sp
 
 * SUPPLIES AND REFERENCE
-vcc vcc 0 {vdd}
-vdig vdig 0 {vdig}
-iref vcc iref 100u
+* The run powers up from zero charge (uic): supplies and iref ramp in 2 ns and the bias settles
+* with the LO off. The LO starts at 60 ns, and the window is the last IF period.
+vcc vcc 0 pwl(0 0 2n {vdd})
+vdig vdig 0 pwl(0 0 2n {vdig})
+iref vcc iref pwl(0 0 2n 100u)
 rrefout vcc iref 1meg
 
-* IF, 100 ohm differential, held at common mode by the source
+* IF, 100 ohm differential, running from the start so its coupling has settled
 .param p_if_dbm=-20
 .param a_if={sqrt(8*100*1e-3*10**(p_if_dbm/10))/2}
 vifp sp vcm sin(0 {a_if} 1g)
@@ -18,7 +20,7 @@ rsn sn if_n 50
 
 * LO, 0 dBm from 50 ohm
 .param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g)
+vlo los 0 sin(0 {a_lo} 40g 60n)
 rlo los lo_in 50
 xlob lo_in 0 lo_p lo_n lo_balun
 
@@ -27,26 +29,30 @@ xrfb rf_p rf_n 0 rf_out rf_balun
 rload rf_out 0 50
 
 * LOGIC SIDE IDLE
-* code 0, reset released and detector off, as after a calibration has ended
-vclk clk 0 0
-vrst rst_n 0 {vdig}
+* code 0, detector off and comparator phases low, as after a calibration has ended
 vden det_en 0 0
+vphase phase 0 0
 vcode code 0 0
 
-xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref clk rst_n det_en code code code code code code lower gimsal
+xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phase
++ code code code code code code lower gimsal
 
 .control
 set num_threads=1
+set measure = $ROOT/benches/measure
+* Steps follow the truncation error, held tight so that the 40 GHz window steps near 0.4 ps.
+* The 20 ps ceiling keeps the LO start from aliasing to nothing while the bias settles.
+option trtol=1
 save v(rf_out) i(vcc) v(vcc)
-tran 0.5p 3n 2n 0.5p
+tran 0.5p 66n 65n 20p uic
+source $measure/window.ngs
 
 * one IF period holds exact bins of 1, 39, 40 and 41 GHz
 linearize v(rf_out) i(vcc) v(vcc)
-let tt = time - time[0]
-let vr = v(rf_out)
-let usb_re = mean(vr*cos(2*pi*41e9*tt))*2
-let usb_im = mean(vr*sin(2*pi*41e9*tt))*2
-let usb_dbm = 10*log10((usb_re^2+usb_im^2)/100/1e-3)
+let tone_in = v(rf_out)
+set tone_f = 41e9
+source $measure/tone.ngs
+let usb_dbm = 10*log10($tone_amp^2/100/1e-3)
 let gain = usb_dbm + 20
 let power = -mean(i(vcc)*v(vcc))*1e3
 echo "gain_db = $&gain"

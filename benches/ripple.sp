@@ -2,11 +2,13 @@ Gimsal supply spurs: 20 mV of 100 MHz ripple on vcc at -20 dBm IF
 .include $ROOT/circuits/gimsal.sp
 
 * SUPPLIES AND REFERENCE
-* the ripple source keeps the supply's own 0.1 ohm
-vcc vcc_src 0 dc {vdd} sin({vdd} 20m 100meg)
+* The run powers up from zero charge (uic) with the LO off, and the LO starts at 60 ns.
+* The ripple source keeps the supply's own 0.1 ohm.
+vcc vcc_dc 0 pwl(0 0 2n {vdd})
+vripple vcc_src vcc_dc sin(0 20m 100meg)
 rvcc vcc_src vcc 0.1
-vdig vdig 0 {vdig}
-iref vcc iref 100u
+vdig vdig 0 pwl(0 0 2n {vdig})
+iref vcc iref pwl(0 0 2n 100u)
 rrefout vcc iref 1meg
 
 * IF at -20 dBm
@@ -20,7 +22,7 @@ rsn sn if_n 50
 
 * LO, 0 dBm from 50 ohm
 .param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g)
+vlo los 0 sin(0 {a_lo} 40g 60n)
 rlo los lo_in 50
 xlob lo_in 0 lo_p lo_n lo_balun
 
@@ -29,35 +31,28 @@ xrfb rf_p rf_n 0 rf_out rf_balun
 rload rf_out 0 50
 
 * LOGIC SIDE IDLE
-vclk clk 0 0
-vrst rst_n 0 {vdig}
 vden det_en 0 0
+vphase phase 0 0
 vcode code 0 0
 
-xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref clk rst_n det_en code code code code code code lower gimsal
+xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phase
++ code code code code code code lower gimsal
 
 .control
 set num_threads=1
+set measure = $ROOT/benches/measure
+option trtol=1
 save v(rf_out)
-tran 0.5p 12n 2n 0.5p
+tran 0.5p 73n 63n 20p uic
+source $measure/window.ngs
 
 * a 10 ns window holds whole periods of the ripple and of every product
 linearize v(rf_out)
-let tt = time - time[0]
-let vr = v(rf_out)
-let fusb = 41e9
-let a_re = mean(vr*cos(2*pi*fusb*tt))
-let a_im = mean(vr*sin(2*pi*fusb*tt))
-let usb = sqrt(a_re^2+a_im^2)
-let spurs = vector(6)
-let n = 0
-foreach fs 40.9e9 41.1e9 39.9e9 40.1e9 38.9e9 39.1e9
-  let s_re = mean(vr*cos(2*pi*$fs*tt))
-  let s_im = mean(vr*sin(2*pi*$fs*tt))
-  let spurs[n] = 20*log10(sqrt(s_re^2+s_im^2)/usb)
-  let n = n + 1
-end
-let worst = vecmax(spurs)
-echo "spur_dbc = $&worst"
+let tone_in = v(rf_out)
+set spur_ref = 41e9
+set spur_freqs = ( 40.9e9 41.1e9 39.9e9 40.1e9 38.9e9 39.1e9 )
+source $measure/spurs.ngs
+echo "spur_dbc = $spur_dbc"
+echo worst spur at $spur_at Hz
 .endc
 .end

@@ -22,6 +22,14 @@ xmpg ngx pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 xmpdac ib_dac pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 xmpdet ib_det pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 
+* START-UP
+* The first cascode takes its gate from vb_gm, which the PMOS mirror it feeds sets, so zero current
+* is also a stable state. xmsu pulls the PMOS diode until vb_gm passes one hv threshold; xmsd then
+* holds its gate low for good.
+xrsu vcc su gnd rhigh w=0.5u l=128u b=0  $ 350 kohm, 10 uA at 3.6 V
+xmsd su vb_gm gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsu pd su gnd gnd sg13_hv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+
 * TAIL REFERENCE
 * One Nx=1 unit at 0.5 mA over 200 ohm, the density and drop of each Nx=2 tail device
 * 2.4 pF sets the dominant pole under the one of the tail bases on vb_tail

@@ -1,4 +1,5 @@
-.subckt gimsal vcc vdig gnd if_p if_n lo_p lo_n rf_p rf_n iref clk rst_n det_en c0 c1 c2 c3 c4 c5 lower
+.subckt gimsal vcc vdig gnd if_p if_n lo_p lo_n rf_p rf_n iref det_en az_a az_b lat_a lat_b
++ c0 c1 c2 c3 c4 c5 lower
 
 * COUPLING
 * 2 pF against the 1 kohm IF bias is 80 ohm at 1 GHz
@@ -19,5 +20,26 @@ xdac vcc vdig gnd ib_dac c0 c1 c2 c3 c4 c5 inj_a inj_b trim_dac
 
 * CALIBRATION SENSE
 xdet vcc gnd det_en out_p out_n ib_det det_p det_n detector
-xcmp vdig gnd clk rst_n det_p det_n lower comparator
+xcmp vdig gnd az_a az_b lat_a lat_b det_p det_n lower comparator
+
+* ESTIMATED WIRE LOAD
+* Nets between blocks, about 0.1 fF/um of Metal3 to substrate over the lengths of the floor plan.
+* The DAC and detector sit beside the core, so inj_a/inj_b and the detector taps are short.
+cw_inja inj_a gnd 15f
+cw_injb inj_b gnd 15f
+cw_tapp out_p gnd 10f
+cw_tapn out_n gnd 10f
+cw_rfp rf_p gnd 10f
+cw_rfn rf_n gnd 10f
+cw_qbp qb_p gnd 8f
+cw_qbn qb_n gnd 8f
+cw_gmp gm_p gnd 10f
+cw_gmn gm_n gnd 10f
+cw_vbt vb_tail gnd 20f
+cw_vbg vb_gm gnd 20f
+cw_vbq vb_quad gnd 20f
+cw_ibdac ib_dac gnd 20f
+cw_ibdet ib_det gnd 30f
+cw_detp det_p gnd 30f
+cw_detn det_n gnd 30f
 .ends gimsal

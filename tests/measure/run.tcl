@@ -1,0 +1,149 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh tests/measure/run.tcl   (from the project root)
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+cd $root
+set cases tests/cases
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name"
+    }
+}
+
+# Runs a command; returns its exit status and output.
+proc run {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    if {$status != 0} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            return [list [lindex [dict get $options -errorcode] 2] $output]
+        }
+        return [list 1 $output]
+    }
+    return [list 0 $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)$" $output -> value]} {
+        return $value
+    }
+    return NaN
+}
+
+proc near {value expected tolerance} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+foreach tool {ngspice tclsh} {
+    if {[auto_execok $tool] eq ""} {
+        puts "measurement tests: $tool not found"
+        exit 1
+    }
+}
+
+# PHASOR
+# 0.30 cos at 41 GHz, 0.10 sin at 40 GHz, 0.05 at -60 degrees at 39 GHz, on 1.5 V of DC
+lassign [run ngspice -b $cases/tone/known.sp] status output
+check "tone: known run" {$status == 0}
+set tones [dict create]
+foreach line [split $output \n] {
+    if {[regexp {^tone (\S+) re = (\S+) im = (\S+) amp = (\S+)$} $line -> f re im amp]} {
+        dict set tones $f [list $re $im $amp]
+    }
+}
+check "tone: four bins" {[dict size $tones] == 4}
+if {[dict size $tones] == 4} {
+    lassign [dict get $tones 41e9] re im amp
+    check "tone: 41 GHz cosine part" {[near $re 0.30 0.003]}
+    check "tone: 41 GHz sine part" {[near $im 0 0.003]}
+    lassign [dict get $tones 40e9] re im amp
+    check "tone: 40 GHz sine part" {[near $im 0.10 0.001]}
+    check "tone: 40 GHz cosine part" {[near $re 0 0.001]}
+    lassign [dict get $tones 39e9] re im amp
+    check "tone: 39 GHz cosine part" {[near $re -0.0433 0.0005]}
+    check "tone: 39 GHz sine part" {[near $im 0.0250 0.0005]}
+    lassign [dict get $tones 38e9] re im amp
+    check "tone: empty 38 GHz bin, DC rejected" {[near $amp 0 1e-4]}
+}
+lassign [run ngspice -b $cases/tone/short.sp] status output
+check "tone: too few samples stop the run" {$status != 0}
+
+# WORST SPUR
+# -40 dBc and -60 dBc beside the 41 GHz tone, first in one order and then in the other
+lassign [run ngspice -b $cases/tone/spurs.sp] status output
+set low NaN
+set high NaN
+set low_at ""
+set high_at ""
+regexp {spurs low first: (\S+) at (\S+)} $output -> low low_at
+regexp {spurs high first: (\S+) at (\S+)} $output -> high high_at
+check "spurs: known run" {$status == 0}
+check "spurs: worst below the tone" {[near $low -40.0 0.05] && $low_at == 40.9e9}
+check "spurs: worst above the tone" {[near $high -40.0 0.05] && $high_at == 41.1e9}
+
+# WINDOW
+lassign [run ngspice -b $cases/tone/coarse.sp] status output
+check "window: coarse steps stop the run" {$status != 0}
+lassign [run ngspice -b $cases/tone/fine.sp] status output
+check "window: fine steps pass" {$status == 0 && [string match "*window passed*" $output]}
+
+# SETTLING
+# 2 mA into 1 kohm and 1 pF from 10 ns: within 2 % after 1 ns x ln(50) = 3.91 ns
+lassign [run ngspice -b $cases/settle/rc.sp] status output
+set settle NaN
+set final NaN
+regexp {settle final_ma = (\S+) settle_ns = (\S+)} $output -> final settle
+check "settle: known run" {$status == 0}
+check "settle: final value" {[near $final 2.0 0.01]}
+check "settle: time to 2 %" {[near $settle 3.91 0.1]}
+
+# HBT HEADROOM
+# a: the gm device sets Vce (1.40 V), the second quad device forward Vbc (0.40 V)
+# b: the second quad device sets both (1.45 V and 0.40 V), the gm device only 1.20 V
+set script benches/measure/hbt_headroom.tcl
+set listing $cases/headroom/listing.txt
+set bases qb
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_a.raw] status output
+check "headroom a: runs" {$status == 0}
+check "headroom a: Vce" {[near [figure $output vce_max_v] 1.40 1e-4]}
+check "headroom a: Vce device" {[string match "*vce_convert_device: q.xcore.xg1.qnpn13g2*" $output]}
+check "headroom a: quad Vbc" {[near [figure $output quad_vbc_max_v] 0.40 1e-4]}
+check "headroom a: quad count" {[figure $output hbts_convert] == 3}
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_b.raw] status output
+check "headroom b: Vce" {[near [figure $output vce_max_v] 1.45 1e-4]}
+check "headroom b: Vce device" {[string match "*vce_convert_device: q.xcore.xq2.qnpn13g2*" $output]}
+check "headroom b: quad Vbc" {[near [figure $output quad_vbc_max_v] 0.40 1e-4]}
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_a.raw busy=$cases/headroom/convert_b.raw] status output
+check "headroom a and b: worst over states" {[near [figure $output vce_max_v] 1.45 1e-4] && [near [figure $output vce_convert_v] 1.40 1e-4]}
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_b.raw busy=$cases/headroom/convert_a.raw] status output
+check "headroom b and a: worst over states" {[near [figure $output vce_max_v] 1.45 1e-4] && [near [figure $output vce_busy_v] 1.40 1e-4]}
+file mkdir build/measure
+set here [pwd]
+cd build/measure
+lassign [run ngspice -b $here/$cases/headroom/binary.sp] status output
+cd $here
+check "headroom: binary raw written" {$status == 0 && [file exists build/measure/binary.raw]}
+lassign [run tclsh $script $listing $bases convert=build/measure/binary.raw] status output
+check "headroom binary: Vce" {[near [figure $output vce_max_v] 1.40 1e-4]}
+check "headroom binary: quad Vbc" {[near [figure $output quad_vbc_max_v] 0.40 1e-4]}
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/garbled.raw] status output
+check "headroom: garbled raw fails" {$status != 0}
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/missing_node.raw] status output
+check "headroom: missing node fails" {$status != 0}
+lassign [run tclsh $script $cases/headroom/absent.txt $bases convert=$cases/headroom/convert_a.raw] status output
+check "headroom: missing listing fails" {$status != 0}
+lassign [run tclsh $script $listing nobase convert=$cases/headroom/convert_a.raw] status output
+check "headroom: no quad device fails" {$status != 0}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
