@@ -29,6 +29,14 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
+
+* TAIL PROBES
+* The tail current is the sum of the collector currents on the core's tail node, whatever
+* the extractor named the devices.
+listing expand > listing.txt
+shell 'tclsh $ROOT/benches/measure/collector_probes.tcl listing.txt xdut.xcore.tail itail save > tail_save.ngs'
+shell 'tclsh $ROOT/benches/measure/collector_probes.tcl listing.txt xdut.xcore.tail itail sum > tail_sum.ngs'
+
 * CASES
 * 10 ns ramp, 100 us ramp, and iref arriving 1 us after a 10 ns supply ramp
 foreach case 1 2 3
@@ -48,18 +56,12 @@ foreach case 1 2 3
     set t_end = 1.01e-6
   end
   reset
-  save @q.xdut.xcore.xt0.qnpn13g2[ic] @q.xdut.xcore.xt1.qnpn13g2[ic] @q.xdut.xcore.xt2.qnpn13g2[ic]
-  + @q.xdut.xcore.xt3.qnpn13g2[ic] @q.xdut.xcore.xt4.qnpn13g2[ic] @q.xdut.xcore.xt5.qnpn13g2[ic]
-  + @q.xdut.xcore.xt6.qnpn13g2[ic] @q.xdut.xcore.xt7.qnpn13g2[ic] @q.xdut.xcore.xt8.qnpn13g2[ic]
-  + @q.xdut.xcore.xt9.qnpn13g2[ic]
+  source tail_save.ngs
+  save $itail_probes
   let t_stop = $t_end + 3e-6
   let t_step = t_stop / 10000
   tran $&t_step $&t_stop 0 $&t_step uic
-  let itail = {@q.xdut.xcore.xt0.qnpn13g2[ic]} + {@q.xdut.xcore.xt1.qnpn13g2[ic]}
-  + + {@q.xdut.xcore.xt2.qnpn13g2[ic]} + {@q.xdut.xcore.xt3.qnpn13g2[ic]}
-  + + {@q.xdut.xcore.xt4.qnpn13g2[ic]} + {@q.xdut.xcore.xt5.qnpn13g2[ic]}
-  + + {@q.xdut.xcore.xt6.qnpn13g2[ic]} + {@q.xdut.xcore.xt7.qnpn13g2[ic]}
-  + + {@q.xdut.xcore.xt8.qnpn13g2[ic]} + {@q.xdut.xcore.xt9.qnpn13g2[ic]}
+  source tail_sum.ngs
   source $measure/settle.ngs
   set tail_$case = $final_ma
   set settle_$case = $settle_ns

@@ -1,8 +1,41 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix.
-Figures come from transistor schematics in ngspice with the kit's models.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from
+ngspice with the kit's models, on the transistor schematic unless an entry says the core was
+extracted.
+
+Top level and benches
+---------------------
+
+- **No operating point of the whole circuit.** At fast_cold, at slow_cold with the ripple
+  source and in every mismatch sample, the first Newton step of the operating point sent the
+  VBIC thermal nodes to NaN, and no homotopy recovered from it. With self-heating switched off
+  the NaN went away but the operating point still failed, and core and bias alone converged
+  only through true gmin stepping, so the fault lies in the size of the whole problem from a
+  cold start, not in one device. We stopped asking ngspice for a DC solution of the whole
+  circuit. Every whole-circuit bench now powers up from zero charge (``uic``): supplies,
+  reference and logic levels ramp in 2 ns with the LO off, the bias settles for about 60 ns at
+  steps of 20 ps at most, and the LO starts at its own time. Step control with ``trtol=1``
+  then holds the 40 GHz windows near 0.5 to 1 ps a step, and ``benches/measure/window.ngs``
+  stops a run whose window holds fewer than one point every 2 ps, which a missed LO start
+  would leave. At typical, where the old DC operating point still converged, the conversion
+  gain of the two methods differed by 0.04 dB (-2.68 dB against -2.72 dB).
+- **Bias generator stuck at zero current.** The first mirror's cascode takes its gate from
+  vb_gm, which the PMOS mirror it feeds sets, so zero current is a second stable state. A 2 ns
+  supply ramp at typical left the whole circuit at 4 mW instead of 38 mW. An hv nMOS start-up
+  device now pulls the PMOS diode until vb_gm passes one threshold, and a second nMOS on vb_gm
+  then holds its gate low. The powerup bench shows 14 ns from the end of a 10 ns ramp to a
+  tail within 2 % of its 10.2 mA at typical.
+- **Leakage figures set by the IF coupling's start.** A sine started at phase 0 into the 2 pF
+  IF coupling and its 1 kohm bias left a decaying offset of about 16 mV at the gm bases, which
+  set the 23 dB and -43 dBc of the first cut's trim and ripple runs. The IF now runs from the
+  start of the power-up, so its coupling has settled when the LO starts. At typical without
+  mismatch the 40 GHz leakage at code 0 fell from 985 uV to 59 uV.
+- **Extracted device names.** The extractor names the core's devices itself (x44 and so on),
+  so probes by schematic name fail on the drawn core. The powerup bench finds the tail devices
+  by their collector node in ngspice's flat listing (``benches/measure/collector_probes.tcl``),
+  and the bias bench reads every HBT of the listing (``benches/measure/hbt_headroom.tcl``).
 
 Bias generator
 --------------
@@ -16,48 +49,74 @@ Bias generator
   cascodes whose gates are on vb_gm, which holds them near 0.6 V.
 - **Quad base divider loaded by the base current.** A 66 kohm divider sagged 0.6 V at slow_hot
   under 45 uA of quad base current. The divider now drives an hv PMOS source follower with a
-  100 uA pull-up, and its ratio was set so that 3.0 V, -40 C keeps the quad base-collector
-  forward bias under 0.3 V while 3.6 V keeps the gm pair under 1.5 V. The window is narrow
-  (0.27 V and 1.47 V at the two ends in the bias bench), which the architecture predicted.
+  100 uA pull-up.
 - **Tail helper loop at 23 degrees.** The 216 fF compensation capacitor that serves the 100 uA
   reference left the tail reference, which drives ten Nx=2 bases and 600 fF of decoupling,
   with 23 degrees of phase margin. The tail reference now has 2.4 pF and 63 degrees or more.
 
-Top level
----------
+Mixer core layout
+-----------------
 
-- **Operating point fails with reset asserted.** The whole circuit found no operating point
-  with rst_n low, and at some corners none at all with the default gmin. Benches that convert
-  hold reset released, as after a calibration, and the sign-off options set gmin to 1e-11.
-- **Step cost ten times the core alone.** The core and bias take about 1 ms a step, the whole
-  circuit 13.9 ms, because the comparator and DAC carry several hundred PSP transistors. The
-  long benches were sized from that figure.
+- **Magic's npn13G2 at Nx=2 fails the KLayout deck** (NBL, nSDB and CntB rules). The kit's
+  KLayout PCell is written as a static cell and read into Magic read-only. The kit's own
+  npn13G2 cell from sg13g2_pr.gds serves for Nx=1.
+- **Magic's rppd has no EXTBlock.** The rppd resistors come from the kit's PCells with
+  ``b=0``, which carry EXTBlock.
+- **pSD spacing at a 7.0 um unit pitch.** The 0.3 um gap between pSD regions is under the
+  0.31 um minimum. Units abut at 6.7 um, which merges them.
+- **Metal1 end cap on the substrate taps.** A 0.5 um contact region gave a 2 x 2 contact array
+  with no Metal1 end cap. A 0.36 um region gives one contact.
+- **LVS refused the schematic's wire loads.** The estimated wire-load capacitors are ideal
+  elements, so they were removed from the core once it was drawn.
+- **Which mirror cancels LO.** Only a mirror that swaps inj, out and if while keeping lo_p and
+  lo_n in place cancels LO feedthrough. A mirror that also swaps the LO tracks leaks 0.68 to
+  1.2 mV of equivalent input offset while LVS stays clean, which the planted layout fault
+  keeps as a case.
+- **Coupling between the LO and inj tracks.** With 0.6 um tracks 0.6 um apart, lo_p to lo_n
+  was 12.7 fF. With 0.4 um tracks 1.0 um apart it is 8.9 fF, and inj_a/inj_b fell from 52 to
+  46 fF.
 
-Detector
---------
+Comparator
+----------
 
-- **Preamplifier gain short at 40 GHz.** Three DC-coupled stages give 13 dB at typical and
-  about 4 dB at slow_hot, against the 20 dB that the detector step needs. One code moves the
-  output by 53 uV at typical and 3.8 uV at slow_hot instead of 2 mV. Not fixed yet: the
-  preamplifier needs fewer, faster stages at a higher current density.
+- **Phase cells cost a third of the circuit.** The first comparator made its own phases from
+  the clock with 206 MOSFETs of standard cells and delay gates. The phases now come from the
+  search logic, gated from both clock edges, and the comparator has 67 MOSFETs.
+- **Auto-zero switches with their pins in the wrong order.** The stages never auto-zeroed
+  because the switches were written drain, source, gate. Fixed to drain, gate, source, bulk.
+- **Time reversal in the co-simulation.** The Icarus shim stops when ngspice backs a step up
+  by more than one time unit of 1 ps. The logic runs at 10 ps precision.
+- **Floating preamplifier gates at the operating point.** d_cosim outputs are 0 there, so the
+  auto-zero switches were off and slow_cold fell back to a transient operating point. The
+  auto-zero phases cross the bridge inverted and are restored by the wrapper's inverters.
+- **Preamplifier gain of about 6.** lv pMOS fingers of 20 to 40 um carried the current of
+  narrow ones in the kit's model. Every lv pMOS finger is now 10 um or less.
+- **Wrong decisions on small steps after large ones.** The latch kept part of the last
+  decision on its internal nodes, which are now reset too. At slow_hot the second stage also
+  opened 4.5 ns late and stored part of the next level; an asymmetric delay now closes it with
+  the auto-zero phase and opens it late.
+- **Noise capacitor against overdrive recovery.** A 73 fF capacitor across the second stage's
+  output cut its noise but caused three wrong decisions after a 150 mV step at slow_hot. It was
+  removed.
+- **Offset of 0.2 to 0.53 mV with mismatch at slow_hot.** Three fixed-seed samples made 4 to
+  16 wrong decisions on 0.4 mV steps. First-stage injection and coupling through the input
+  were ruled out; the bias line that both halves share plays a part. Not fixed yet.
+
+Search logic
+------------
+
+- **Both probes lower moved the centre down.** When both probes of a halving read lower than
+  the centre, the logic took the lower probe, although a response that is not convex there
+  calls for the centre to stay. The upper decision now selects between the centre and the
+  upper probe when the lower one has won.
+
+Detector, carried over from the first cut
+-----------------------------------------
+
+- **Preamplifier gain short at 40 GHz.** Three DC-coupled stages gave 13 dB at typical and
+  about 4 dB at slow_hot. One code moved the output by 53 uV at typical and 3.8 uV at slow_hot
+  instead of 1 mV.
 - **Output sign inverted.** At 40 GHz the large squarer devices behave opposite to the
-  low-frequency analysis. The collector current of the single devices is now folded instead.
-- **Output level followed vcc.** Resistor loads to vcc moved the output by 0.6 V over the
-  supply range. A PMOS fold into a resistor and an npn diode to ground now cancels the output
-  follower's Vbe.
-
-Comparator and trim DAC
------------------------
-
-- **Slow input settling after large steps.** With 0.5 pF and a narrow switch the sampled input
-  settled to only 1 % in 5 ns. The sampling capacitors are now 0.4 pF with a 10 um first
-  switch, and auto-zero starts right after the decision.
-- **DAC sink saturation during switching.** The break-before-make level shifter left both
-  switches off for 3 ns. Inverters after the latch now make before they break.
-- **DAC settling of about 15 ns.** The switch drivers run from the ib_dac node, and their
-  crowbar current pulls the reference during the MSB change. Not fixed yet: the drivers need a
-  rail of their own.
-- **Comparison noise and residual offset.** The kT/C noise of 0.4 pF is about 160 uV rms at
-  85 C and the residual offset about 100 uV (hand analysis), against 80 uV and 25 uV. Not
-  fixed yet: it needs larger capacitors behind a lower source impedance and a fourth
-  preamplifier stage.
+  low-frequency analysis. The collector current of the single devices is folded instead.
+- **Output level followed vcc.** A PMOS fold into a resistor and an npn diode to ground
+  cancels the output follower's Vbe.

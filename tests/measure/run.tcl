@@ -145,5 +145,19 @@ check "headroom: missing listing fails" {$status != 0}
 lassign [run tclsh $script $listing nobase convert=$cases/headroom/convert_a.raw] status output
 check "headroom: no quad device fails" {$status != 0}
 
+# COLLECTOR PROBES
+# Of the three HBTs in the listing, only the first quad device has its collector on qc.
+set script benches/measure/collector_probes.tcl
+lassign [run tclsh $script $listing qc itail save] status output
+check "probes: save variable" {$status == 0 && [lindex [split $output \n] 0] eq "*ng_script" && [lindex [split $output \n] 1] eq "set itail_probes = ( @q.xcore.xq1.qnpn13g2\[ic\] )"}
+lassign [run tclsh $script $listing QC2 itail sum] status output
+check "probes: sum line, node case ignored" {$status == 0 && [lindex [split $output \n] 0] eq "*ng_script" && [lindex [split $output \n] 1] eq "let itail = {@q.xcore.xq2.qnpn13g2\[ic\]}"}
+lassign [run tclsh $script $listing nowhere itail sum] status output
+check "probes: no device on the node fails" {$status != 0}
+lassign [run tclsh $script $cases/headroom/absent.txt qc itail sum] status output
+check "probes: missing listing fails" {$status != 0}
+lassign [run tclsh $script $listing qc itail print] status output
+check "probes: unknown mode fails" {$status != 0}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
