@@ -55,70 +55,15 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
+set trim_own_temp = 0
+set trim_temp = 27
 option trtol=1
 save v(rf_out)
-
-* LEAKAGE AT CODES 0 AND 16
-* The DAC adds leakage in proportion to its code, so two codes fix the line L0 + c S.
-* Windows: 62 to 63 ns at code 0, 65 to 66 ns at code 16.
-alterparam n4 = 1
-reset
-tran 0.5p 66n 62n 20p uic
-source $measure/window.ngs
-linearize v(rf_out)
-set tone_f = 40e9
-let tone_in = v(rf_out)[0,2000]
-source $measure/tone.ngs
-set l0_re = $tone_re
-set l0_im = $tone_im
-let tone_in = v(rf_out)[6000,8000]
-source $measure/tone.ngs
-let sr = ($tone_re - $l0_re)/16
-let si = ($tone_im - $l0_im)/16
-
-* BEST CODE AND QUADRATURE FLOOR
-let l0r = $l0_re
-let l0i = $l0_im
-let c_best = -(l0r*sr + l0i*si)/(sr^2 + si^2)
-let floor_amp = abs(l0r*si - l0i*sr)/sqrt(sr^2 + si^2)
-let code_best = floor(c_best + 0.5)
-if code_best gt 31
-  let code_best = 31
-end
-if code_best lt -32
-  let code_best = -32
-end
-let untrim_amp = sqrt(l0r^2 + l0i^2)
-let lsb_amp = sqrt(sr^2 + si^2)
-set code_best = "$&code_best"
-set floor_amp = "$&floor_amp"
-set untrim_amp = "$&untrim_amp"
-set lsb_amp = "$&lsb_amp"
-
-* TRIMMED RUN AT -12 DBM IF
-* The IF runs from the start, so its coupling has settled; the window is 64 to 65 ns.
-let t = code_best + 64*(code_best lt 0)
-let k = 0
-while k < 6
-  let bit = floor(t/2^k) - 2*floor(t/2^(k+1))
-  alterparam a$&k = $&bit
-  alterparam n$&k = $&bit
-  let k = k + 1
-end
-alterparam if_on = 1
-reset
-tran 0.5p 65n 64n 20p uic
-source $measure/window.ngs
-linearize v(rf_out)
-let tone_in = v(rf_out)
-set tone_f = 41e9
-source $measure/tone.ngs
-set usb = $tone_amp
-set tone_f = 40e9
-source $measure/tone.ngs
-let supp = 20*log10($usb/$tone_amp)
-let untrim = 20*log10($usb/$untrim_amp)
-let floor_db = 20*log10($usb/$floor_amp)
+source $ROOT/benches/trim_map.ngs
+source $ROOT/benches/trim_window.ngs
+let supp = 20*log10($usb_amp/$lo_amp)
+let untrim = 20*log10($usb_amp/$untrim_amp)
+let floor_db = 20*log10($usb_amp/$floor_amp)
 let lsb_uv = $lsb_amp*1e6
 echo "best_code = $code_best"
 echo "leak_per_code_uv = $&lsb_uv"

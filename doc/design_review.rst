@@ -59,11 +59,82 @@ the plan and the run that covers it. A run marked "not built yet" stands in sign
    * - Simulation budget three to five times short
      - serious
      - Step cost measured first and runs sized from it
-     - step_cost deck (13.9 ms a step at typical), CI run time in the README
+     - step_cost deck, CI run time in the README
    * - Power-up from zero current stalls the HBT model, worse cold
      - moderate
      - Supplies and reference ramp together with the LO off, LO started after
-     - startup bench (not built yet)
+     - every whole-circuit bench now powers up this way; powerup bench at every corner;
+       startup bench (not built yet)
+
+The revised plan had a second reading of the same kind after the first circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - A bias that never starts passed its start-up row, because a tail whose final value is
+       zero settles at once
+     - serious
+     - Start-up device on the self-biased loop of bias_gen; a tail below 90 % of the current
+       that iref sets gives no figure
+     - powerup bench (bias_startup row), worst of a 10 ns ramp, a 100 us ramp and a late iref,
+       at every corner
+   * - Followers between detector stages put two Vbe across the next pair
+     - serious
+     - Stages coupled through MIM capacitors or collector to base; followers only where their
+       stage stays under 1.5 V
+     - bias bench, busy state, which reads every HBT of the top
+   * - DAC, detector and auto-zero settle in series within one phase
+     - serious
+     - One budget for the chain: DAC time constant 0.5 ns or less, detector poles 0.45 ns or less
+     - trim_dac and detector benches, selfcal code_error
+   * - The mixer's own output noise was left out of the comparison budget
+     - moderate
+     - Counted in the budget, which is set on 6 S^2
+     - .noise estimate in the design notes (detector_noise bench)
+   * - CI time short by the startup run
+     - moderate
+     - startup gets minutes = 30
+     - CI run time in the README
+
+Cases from a second reading of the plan:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - A code held from a cold calibration loses 40 dB hot, because the trim current follows
+       iref while the offset current rises about 21 %
+     - serious
+     - PTAT share in the DAC's unit current
+     - trim_dac bench (lsb ratio between slow_hot and slow_cold); a run that calibrates at one
+       end of the range and measures at the other (not built yet)
+   * - Detector noise is left out of the comparison budget and can exceed it
+     - serious
+     - Every noise source counted against a fifth of 6 S^2 at slow_hot
+     - .noise estimate in the design notes; comparator offset with mismatch still open
+   * - The power-up search starts on the null, so a dead calibration loop passes
+     - serious
+     - startup runs against a null at least 20 codes from zero, set by a bench current drawn
+       from one side of the transconductor; selfcal loads the bracket about six codes from the
+       null and compares the final code with the best code from a leakage map
+     - selfcal (bracket_offset_codes, code_error); startup (not built yet)
+   * - A bracket search near the end of the range can wrap to the opposite end
+     - serious
+     - The centre takes the winning probe's clamped code, never m +- h/2
+     - logic bench, bracket searches from held codes 29 and -30 with the null beyond them
+   * - The 1.5 V limit was not checked while the detector is powered
+     - serious
+     - The bias bench runs converting and busy and reads every HBT in the flat netlist
+     - bias bench, vce_convert_v and vce_busy_v
 
 Not taken: a 7-bit DAC, because the specification names a 6-bit DAC and more gm units close
 the range, and comparing m - d against m + d in the last halvings, because DAC mismatch breaks
