@@ -1,241 +1,96 @@
 * Gimsal trim DAC, 6-bit signed current steering into the quad emitters
-
-* LEVEL SHIFTER
-* Swings the switch gates between gnd and the DAC reference node, so the on switch sits at the same
-* current density as the reference diode and its source lands near the sink bases. A vdig gate alone
-* would leave the sinks no headroom at 1.08 V.
-.subckt dac_level_shift vdig rail gnd in out out_n
-xinv1 in_n in vdig gnd sg13g2_inv_1
-xinv2 in_b in_n vdig gnd sg13g2_inv_1
-xmn1 latch_n in_b gnd gnd sg13_hv_nmos w=8u l=0.45u ng=1 ad=4p as=4p pd=17u ps=17u
-xmn2 latch in_n gnd gnd sg13_hv_nmos w=8u l=0.45u ng=1 ad=4p as=4p pd=17u ps=17u
-xmp1 latch_n latch rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=3u ps=3u  $ weak against the pull-downs driven at 1.08 V
-xmp2 latch latch_n rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=3u ps=3u
-
-* Each output follows the fast falling edge of the latch when it rises and the slow rising edge when it
-* falls. The switch that turns on therefore does so before the other turns off, and the sink below
-* never saturates during a code change.
-xmpo1 out latch_n rail rail sg13_hv_pmos w=2u l=0.45u ng=1 ad=1p as=1p pd=5u ps=5u
-xmno1 out latch_n gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=3u ps=3u
-xmpo2 out_n latch rail rail sg13_hv_pmos w=2u l=0.45u ng=1 ad=1p as=1p pd=5u ps=5u
-xmno2 out_n latch gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=3u ps=3u
-.ends dac_level_shift
-
 .subckt trim_dac vcc vdig gnd ib_dac c0 c1 c2 c3 c4 c5 inj_a inj_b
+* vdig is not connected inside, because the switch drivers run from the DAC's own rail.
 
-* REFERENCE
-* ib_dac runs through the cascode diode into 25 sink units of 4 uA, each as drawn in the bits below.
-xmref ib_dac ib_dac nb gnd sg13_hv_nmos w=8u l=0.45u ng=1 ad=4p as=4p pd=17u ps=17u
-xqref00 nb nb eref00 gnd npn13G2 Nx=1
-xrref00 eref00 gnd gnd rhigh w=1u l=22u b=0 m=1  $ 0.12 V degeneration at 4 uA
-xqref01 nb nb eref01 gnd npn13G2 Nx=1
-xrref01 eref01 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref02 nb nb eref02 gnd npn13G2 Nx=1
-xrref02 eref02 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref03 nb nb eref03 gnd npn13G2 Nx=1
-xrref03 eref03 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref04 nb nb eref04 gnd npn13G2 Nx=1
-xrref04 eref04 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref05 nb nb eref05 gnd npn13G2 Nx=1
-xrref05 eref05 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref06 nb nb eref06 gnd npn13G2 Nx=1
-xrref06 eref06 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref07 nb nb eref07 gnd npn13G2 Nx=1
-xrref07 eref07 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref08 nb nb eref08 gnd npn13G2 Nx=1
-xrref08 eref08 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref09 nb nb eref09 gnd npn13G2 Nx=1
-xrref09 eref09 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref10 nb nb eref10 gnd npn13G2 Nx=1
-xrref10 eref10 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref11 nb nb eref11 gnd npn13G2 Nx=1
-xrref11 eref11 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref12 nb nb eref12 gnd npn13G2 Nx=1
-xrref12 eref12 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref13 nb nb eref13 gnd npn13G2 Nx=1
-xrref13 eref13 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref14 nb nb eref14 gnd npn13G2 Nx=1
-xrref14 eref14 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref15 nb nb eref15 gnd npn13G2 Nx=1
-xrref15 eref15 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref16 nb nb eref16 gnd npn13G2 Nx=1
-xrref16 eref16 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref17 nb nb eref17 gnd npn13G2 Nx=1
-xrref17 eref17 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref18 nb nb eref18 gnd npn13G2 Nx=1
-xrref18 eref18 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref19 nb nb eref19 gnd npn13G2 Nx=1
-xrref19 eref19 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref20 nb nb eref20 gnd npn13G2 Nx=1
-xrref20 eref20 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref21 nb nb eref21 gnd npn13G2 Nx=1
-xrref21 eref21 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref22 nb nb eref22 gnd npn13G2 Nx=1
-xrref22 eref22 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref23 nb nb eref23 gnd npn13G2 Nx=1
-xrref23 eref23 gnd gnd rhigh w=1u l=22u b=0 m=1
-xqref24 nb nb eref24 gnd npn13G2 Nx=1
-xrref24 eref24 gnd gnd rhigh w=1u l=22u b=0 m=1
-xcnb nb gnd cap_cmim w=25u l=25u
-xcrail ib_dac gnd cap_cmim w=25u l=25u
+* DRIVER RAIL
+* Two Vbe, 1.48 V hot to 1.71 V cold. A 1.08 V code bit still turns the input pMOS off,
+* and the sinks keep 0.48 V at slow_hot. The diodes take about 100 uA, because the rail's
+* recovery after a code change sets the slow part of the settling through the sinks' output
+* conductance.
+xrr vcc rail gnd rppd w=1u l=60u b=0
+xqr1 rail rail rail_mid gnd npn13G2 Nx=1
+xqr2 rail_mid rail_mid gnd gnd npn13G2 Nx=1
+xcr rail gnd cap_cmim w=50u l=50u
 
-* LEVEL SHIFTERS
-xls0 vdig ib_dac gnd c0 gate0 gate0_n dac_level_shift
-xls1 vdig ib_dac gnd c1 gate1 gate1_n dac_level_shift
-xls2 vdig ib_dac gnd c2 gate2 gate2_n dac_level_shift
-xls3 vdig ib_dac gnd c3 gate3 gate3_n dac_level_shift
-xls4 vdig ib_dac gnd c4 gate4 gate4_n dac_level_shift
-xls5 vdig ib_dac gnd c5 gate5 gate5_n dac_level_shift
+* PTAT REFERENCE
+* Widlar cell with a degenerated diode. The 70 mV that ib_dac drops on xr1 is the constant
+* share and Vt ln(50) is the PTAT share, so the 16 uA on xr2 rises 21 % from -40 to 85 C,
+* as the offset current of the gm pair does.
+xq1 ib_dac ib_dac q1_e gnd npn13G2 Nx=1
+xr1 q1_e gnd gnd rppd w=1u l=2.4u b=0
+xq2 q2_c ib_dac q2_e gnd npn13G2 Nx=8
+xr2 q2_e gnd gnd rppd w=1u l=42.2u b=0
+xmc pmir rail q2_c gnd sg13_hv_nmos w=32u l=0.45u ng=4 ad=8p as=12p pd=2u ps=19u  $ holds xq2 under 1 V collector-emitter
+
+* The mirror runs from vcc, not from the rail, so the drivers' charge never reaches the reference.
+xmp1 pmir pmir vcc vcc sg13_hv_pmos w=8u l=1u ng=1 ad=4p as=4p pd=9u ps=9u
+xmp2 nbias pmir vcc vcc sg13_hv_pmos w=16u l=1u ng=2 ad=4p as=8p pd=1u ps=18u  $ 32 uA
+xmref nbias nbias gnd gnd sg13_hv_nmos w=32u l=2u ng=4 ad=8p as=12p pd=2u ps=19u  $ eight sink units
+
+* A tail node collapses for about 0.3 ns while its switches cross, and the sinks' gate-drain
+* charge kicks nbias. 8.4 pF keeps the kick near 0.2 mV and makes its decay (about 30 ns) slow
+* against the 10 ns code period.
+xcn nbias gnd cap_cmim w=75u l=75u
+
+* BITS
+* Sinks are 4 uA units of 4u/2u (Vov about 0.2 V), one device of the summed area a bit.
+* Switches carry 8 uA/um in every bit, so every tail node sits at the same voltage.
+* Each first inverter takes the 1.08 to 1.32 V code bit on a wide nMOS, because that gate
+* sees only vdig.
 
 * BIT 0, 4 UA
-xmsa0 inj_a gate0 sink0 gnd sg13_hv_nmos w=0.6u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.2u ps=2.2u
-xmsb0 inj_b gate0_n sink0 gnd sg13_hv_nmos w=0.6u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.2u ps=2.2u
-xq0_00 sink0 nb e0_00 gnd npn13G2 Nx=1
-xr0_00 e0_00 gnd gnd rhigh w=1u l=22u b=0 m=1
+xmn1_0 in0_n c0 gnd gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 ad=0.75p as=0.75p pd=2.5u ps=2.5u
+xmp1_0 in0_n c0 rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=2u ps=2u
+xmn2_0 in0_b in0_n gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.25p as=0.25p pd=1.5u ps=1.5u
+xmp2_0 in0_b in0_n rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=2u ps=2u
+xsa0 inj_a in0_b tail0 gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.25p as=0.25p pd=1.5u ps=1.5u
+xsb0 inj_b in0_n tail0 gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.25p as=0.25p pd=1.5u ps=1.5u
+xmk0 tail0 nbias gnd gnd sg13_hv_nmos w=4u l=2u ng=1 ad=2p as=2p pd=5u ps=5u
 
 * BIT 1, 8 UA
-xmsa1 inj_a gate1 sink1 gnd sg13_hv_nmos w=1.3u l=0.45u ng=1 ad=0.65p as=0.65p pd=3.6u ps=3.6u
-xmsb1 inj_b gate1_n sink1 gnd sg13_hv_nmos w=1.3u l=0.45u ng=1 ad=0.65p as=0.65p pd=3.6u ps=3.6u
-xq1_00 sink1 nb e1_00 gnd npn13G2 Nx=1
-xr1_00 e1_00 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq1_01 sink1 nb e1_01 gnd npn13G2 Nx=1
-xr1_01 e1_01 gnd gnd rhigh w=1u l=22u b=0 m=1
+xmn1_1 in1_n c1 gnd gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 ad=0.75p as=0.75p pd=2.5u ps=2.5u
+xmp1_1 in1_n c1 rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=2u ps=2u
+xmn2_1 in1_b in1_n gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.25p as=0.25p pd=1.5u ps=1.5u
+xmp2_1 in1_b in1_n rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=2u ps=2u
+xsa1 inj_a in1_b tail1 gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=2u ps=2u
+xsb1 inj_b in1_n tail1 gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=2u ps=2u
+xmk1 tail1 nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=1 ad=4p as=4p pd=9u ps=9u
 
 * BIT 2, 16 UA
-xmsa2 inj_a gate2 sink2 gnd sg13_hv_nmos w=2.6u l=0.45u ng=1 ad=1.3p as=1.3p pd=6.2u ps=6.2u
-xmsb2 inj_b gate2_n sink2 gnd sg13_hv_nmos w=2.6u l=0.45u ng=1 ad=1.3p as=1.3p pd=6.2u ps=6.2u
-xq2_00 sink2 nb e2_00 gnd npn13G2 Nx=1
-xr2_00 e2_00 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq2_01 sink2 nb e2_01 gnd npn13G2 Nx=1
-xr2_01 e2_01 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq2_02 sink2 nb e2_02 gnd npn13G2 Nx=1
-xr2_02 e2_02 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq2_03 sink2 nb e2_03 gnd npn13G2 Nx=1
-xr2_03 e2_03 gnd gnd rhigh w=1u l=22u b=0 m=1
+xmn1_2 in2_n c2 gnd gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 ad=0.75p as=0.75p pd=2.5u ps=2.5u
+xmp1_2 in2_n c2 rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=2u ps=2u
+xmn2_2 in2_b in2_n gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.25p as=0.25p pd=1.5u ps=1.5u
+xmp2_2 in2_b in2_n rail rail sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.5p as=0.5p pd=2u ps=2u
+xsa2 inj_a in2_b tail2 gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=1p as=1p pd=3u ps=3u
+xsb2 inj_b in2_n tail2 gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=1p as=1p pd=3u ps=3u
+xmk2 tail2 nbias gnd gnd sg13_hv_nmos w=16u l=2u ng=2 ad=4p as=8p pd=1u ps=18u
 
 * BIT 3, 32 UA
-xmsa3 inj_a gate3 sink3 gnd sg13_hv_nmos w=5.1u l=0.45u ng=1 ad=2.55p as=2.55p pd=11.2u ps=11.2u
-xmsb3 inj_b gate3_n sink3 gnd sg13_hv_nmos w=5.1u l=0.45u ng=1 ad=2.55p as=2.55p pd=11.2u ps=11.2u
-xq3_00 sink3 nb e3_00 gnd npn13G2 Nx=1
-xr3_00 e3_00 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq3_01 sink3 nb e3_01 gnd npn13G2 Nx=1
-xr3_01 e3_01 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq3_02 sink3 nb e3_02 gnd npn13G2 Nx=1
-xr3_02 e3_02 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq3_03 sink3 nb e3_03 gnd npn13G2 Nx=1
-xr3_03 e3_03 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq3_04 sink3 nb e3_04 gnd npn13G2 Nx=1
-xr3_04 e3_04 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq3_05 sink3 nb e3_05 gnd npn13G2 Nx=1
-xr3_05 e3_05 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq3_06 sink3 nb e3_06 gnd npn13G2 Nx=1
-xr3_06 e3_06 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq3_07 sink3 nb e3_07 gnd npn13G2 Nx=1
-xr3_07 e3_07 gnd gnd rhigh w=1u l=22u b=0 m=1
+xmn1_3 in3_n c3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=1p as=1p pd=3u ps=3u
+xmp1_3 in3_n c3 rail rail sg13_hv_pmos w=1.5u l=0.45u ng=1 ad=0.75p as=0.75p pd=2.5u ps=2.5u
+xmn2_3 in3_b in3_n gnd gnd sg13_hv_nmos w=0.7u l=0.45u ng=1 ad=0.35p as=0.35p pd=1.7u ps=1.7u
+xmp2_3 in3_b in3_n rail rail sg13_hv_pmos w=1.5u l=0.45u ng=1 ad=0.75p as=0.75p pd=2.5u ps=2.5u
+xsa3 inj_a in3_b tail3 gnd sg13_hv_nmos w=4u l=0.45u ng=1 ad=2p as=2p pd=5u ps=5u
+xsb3 inj_b in3_n tail3 gnd sg13_hv_nmos w=4u l=0.45u ng=1 ad=2p as=2p pd=5u ps=5u
+xmk3 tail3 nbias gnd gnd sg13_hv_nmos w=32u l=2u ng=4 ad=8p as=12p pd=2u ps=19u
 
 * BIT 4, 64 UA
-xmsa4 inj_a gate4 sink4 gnd sg13_hv_nmos w=10.2u l=0.45u ng=1 ad=5.1p as=5.1p pd=21.4u ps=21.4u
-xmsb4 inj_b gate4_n sink4 gnd sg13_hv_nmos w=10.2u l=0.45u ng=1 ad=5.1p as=5.1p pd=21.4u ps=21.4u
-xq4_00 sink4 nb e4_00 gnd npn13G2 Nx=1
-xr4_00 e4_00 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_01 sink4 nb e4_01 gnd npn13G2 Nx=1
-xr4_01 e4_01 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_02 sink4 nb e4_02 gnd npn13G2 Nx=1
-xr4_02 e4_02 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_03 sink4 nb e4_03 gnd npn13G2 Nx=1
-xr4_03 e4_03 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_04 sink4 nb e4_04 gnd npn13G2 Nx=1
-xr4_04 e4_04 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_05 sink4 nb e4_05 gnd npn13G2 Nx=1
-xr4_05 e4_05 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_06 sink4 nb e4_06 gnd npn13G2 Nx=1
-xr4_06 e4_06 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_07 sink4 nb e4_07 gnd npn13G2 Nx=1
-xr4_07 e4_07 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_08 sink4 nb e4_08 gnd npn13G2 Nx=1
-xr4_08 e4_08 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_09 sink4 nb e4_09 gnd npn13G2 Nx=1
-xr4_09 e4_09 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_10 sink4 nb e4_10 gnd npn13G2 Nx=1
-xr4_10 e4_10 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_11 sink4 nb e4_11 gnd npn13G2 Nx=1
-xr4_11 e4_11 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_12 sink4 nb e4_12 gnd npn13G2 Nx=1
-xr4_12 e4_12 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_13 sink4 nb e4_13 gnd npn13G2 Nx=1
-xr4_13 e4_13 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_14 sink4 nb e4_14 gnd npn13G2 Nx=1
-xr4_14 e4_14 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq4_15 sink4 nb e4_15 gnd npn13G2 Nx=1
-xr4_15 e4_15 gnd gnd rhigh w=1u l=22u b=0 m=1
+xmn1_4 in4_n c4 gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 ad=2p as=2p pd=5u ps=5u
+xmp1_4 in4_n c4 rail rail sg13_hv_pmos w=3u l=0.45u ng=1 ad=1.5p as=1.5p pd=4u ps=4u
+xmn2_4 in4_b in4_n gnd gnd sg13_hv_nmos w=1.4u l=0.45u ng=1 ad=0.7p as=0.7p pd=2.4u ps=2.4u
+xmp2_4 in4_b in4_n rail rail sg13_hv_pmos w=3u l=0.45u ng=1 ad=1.5p as=1.5p pd=4u ps=4u
+xsa4 inj_a in4_b tail4 gnd sg13_hv_nmos w=8u l=0.45u ng=2 ad=2p as=4p pd=1u ps=10u
+xsb4 inj_b in4_n tail4 gnd sg13_hv_nmos w=8u l=0.45u ng=2 ad=2p as=4p pd=1u ps=10u
+xmk4 tail4 nbias gnd gnd sg13_hv_nmos w=64u l=2u ng=8 ad=16p as=20p pd=4u ps=21u
 
 * BIT 5, 128 UA
-* The sign bit steers to inj_b when set, which makes two's complement come out as offset binary.
-xmsa5 inj_a gate5_n sink5 gnd sg13_hv_nmos w=20.5u l=0.45u ng=1 ad=10.25p as=10.25p pd=42u ps=42u
-xmsb5 inj_b gate5 sink5 gnd sg13_hv_nmos w=20.5u l=0.45u ng=1 ad=10.25p as=10.25p pd=42u ps=42u
-xq5_00 sink5 nb e5_00 gnd npn13G2 Nx=1
-xr5_00 e5_00 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_01 sink5 nb e5_01 gnd npn13G2 Nx=1
-xr5_01 e5_01 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_02 sink5 nb e5_02 gnd npn13G2 Nx=1
-xr5_02 e5_02 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_03 sink5 nb e5_03 gnd npn13G2 Nx=1
-xr5_03 e5_03 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_04 sink5 nb e5_04 gnd npn13G2 Nx=1
-xr5_04 e5_04 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_05 sink5 nb e5_05 gnd npn13G2 Nx=1
-xr5_05 e5_05 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_06 sink5 nb e5_06 gnd npn13G2 Nx=1
-xr5_06 e5_06 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_07 sink5 nb e5_07 gnd npn13G2 Nx=1
-xr5_07 e5_07 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_08 sink5 nb e5_08 gnd npn13G2 Nx=1
-xr5_08 e5_08 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_09 sink5 nb e5_09 gnd npn13G2 Nx=1
-xr5_09 e5_09 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_10 sink5 nb e5_10 gnd npn13G2 Nx=1
-xr5_10 e5_10 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_11 sink5 nb e5_11 gnd npn13G2 Nx=1
-xr5_11 e5_11 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_12 sink5 nb e5_12 gnd npn13G2 Nx=1
-xr5_12 e5_12 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_13 sink5 nb e5_13 gnd npn13G2 Nx=1
-xr5_13 e5_13 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_14 sink5 nb e5_14 gnd npn13G2 Nx=1
-xr5_14 e5_14 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_15 sink5 nb e5_15 gnd npn13G2 Nx=1
-xr5_15 e5_15 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_16 sink5 nb e5_16 gnd npn13G2 Nx=1
-xr5_16 e5_16 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_17 sink5 nb e5_17 gnd npn13G2 Nx=1
-xr5_17 e5_17 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_18 sink5 nb e5_18 gnd npn13G2 Nx=1
-xr5_18 e5_18 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_19 sink5 nb e5_19 gnd npn13G2 Nx=1
-xr5_19 e5_19 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_20 sink5 nb e5_20 gnd npn13G2 Nx=1
-xr5_20 e5_20 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_21 sink5 nb e5_21 gnd npn13G2 Nx=1
-xr5_21 e5_21 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_22 sink5 nb e5_22 gnd npn13G2 Nx=1
-xr5_22 e5_22 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_23 sink5 nb e5_23 gnd npn13G2 Nx=1
-xr5_23 e5_23 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_24 sink5 nb e5_24 gnd npn13G2 Nx=1
-xr5_24 e5_24 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_25 sink5 nb e5_25 gnd npn13G2 Nx=1
-xr5_25 e5_25 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_26 sink5 nb e5_26 gnd npn13G2 Nx=1
-xr5_26 e5_26 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_27 sink5 nb e5_27 gnd npn13G2 Nx=1
-xr5_27 e5_27 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_28 sink5 nb e5_28 gnd npn13G2 Nx=1
-xr5_28 e5_28 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_29 sink5 nb e5_29 gnd npn13G2 Nx=1
-xr5_29 e5_29 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_30 sink5 nb e5_30 gnd npn13G2 Nx=1
-xr5_30 e5_30 gnd gnd rhigh w=1u l=22u b=0 m=1
-xq5_31 sink5 nb e5_31 gnd npn13G2 Nx=1
-xr5_31 e5_31 gnd gnd rhigh w=1u l=22u b=0 m=1
+* The sign bit steers to inj_b when set, which turns two's complement into offset binary.
+xmn1_5 in5_n c5 gnd gnd sg13_hv_nmos w=8u l=0.45u ng=1 ad=4p as=4p pd=9u ps=9u
+xmp1_5 in5_n c5 rail rail sg13_hv_pmos w=6u l=0.45u ng=1 ad=3p as=3p pd=7u ps=7u
+xmn2_5 in5_b in5_n gnd gnd sg13_hv_nmos w=2.8u l=0.45u ng=1 ad=1.4p as=1.4p pd=3.8u ps=3.8u
+xmp2_5 in5_b in5_n rail rail sg13_hv_pmos w=6u l=0.45u ng=1 ad=3p as=3p pd=7u ps=7u
+xsa5 inj_a in5_n tail5 gnd sg13_hv_nmos w=16u l=0.45u ng=4 ad=4p as=6p pd=2u ps=11u
+xsb5 inj_b in5_b tail5 gnd sg13_hv_nmos w=16u l=0.45u ng=4 ad=4p as=6p pd=2u ps=11u
+xmk5 tail5 nbias gnd gnd sg13_hv_nmos w=128u l=2u ng=16 ad=32p as=36p pd=8u ps=25u
 
 .ends trim_dac
