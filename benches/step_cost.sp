@@ -38,7 +38,6 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref busy az_a az_b lat_a lat_b
 
 .control
 set num_threads=1
-option trtol=1
 save v(rf_out) v(lower) v(busy)
 
 * The slice's cost is the difference between a run to 70 ns and one that stops at 60 ns,

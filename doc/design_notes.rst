@@ -16,11 +16,12 @@ Top level and benches
   cold start, not in one device. We stopped asking ngspice for a DC solution of the whole
   circuit. Every whole-circuit bench now powers up from zero charge (``uic``): supplies,
   reference and logic levels ramp in 2 ns with the LO off, the bias settles for about 60 ns at
-  steps of 20 ps at most, and the LO starts at its own time. Step control with ``trtol=1``
-  then holds the 40 GHz windows near 0.5 to 1 ps a step, and ``benches/measure/window.ngs``
-  stops a run whose window holds fewer than one point every 2 ps, which a missed LO start
-  would leave. At typical, where the old DC operating point still converged, the conversion
-  gain of the two methods differed by 0.04 dB (-2.68 dB against -2.72 dB).
+  steps of 20 ps at most, and the LO starts at its own time. The truncation-error step control then holds the 40 GHz windows
+  near 0.45 ps a step, and ``benches/measure/window.ngs`` stops a run whose window holds fewer
+  than one point every 2 ps, which a missed LO start leaves (a 50 ps ceiling let the samples
+  fall on whole LO periods, and the LO went unseen). At typical the conversion gain moved
+  0.012 dB and the 40 GHz leakage 0.8 uV between trtol of 1 and the default 7, which cost
+  24771 and 16423 steps.
 - **Bias generator stuck at zero current.** The first mirror's cascode takes its gate from
   vb_gm, which the PMOS mirror it feeds sets, so zero current is a second stable state. A 2 ns
   supply ramp at typical left the whole circuit at 4 mW instead of 38 mW. An hv nMOS start-up
