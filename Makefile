@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup sim signoff logic cosim layout plots test clean
+.PHONY: all setup sim signoff logic measure cosim layout plots crossings test clean
 
 all: cosim layout
 
@@ -35,6 +35,21 @@ doc/mixer_core_layout.png: $(BUILD)/layout/mixer_core.gds layout/plot_layout.py
 logic:
 	tclsh tests/logic/run.tcl $(BUILD)/logic
 
+# known-signal tests of the benches' own measurements
+measure:
+	tclsh tests/measure/run.tcl
+
+# each block's shortest bench at the corners that sign-off does not run, outside CI
+CROSSING_BENCHES := detector comparator trim_dac powerup conversion
+CROSSING_CORNERS := slow_cold_high fast_hot_low passives_slow passives_fast
+crossings: cosim layout
+	@for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim crossings/gimsal_crossings.toml $$bench --corner $$corner \
+	      --out $(BUILD)/crossings/$$bench.$$corner | tee $(BUILD)/crossings.$$bench.$$corner.log; \
+	  done; \
+	done
+
 # every configuration in signoff/, whole
 signoff: cosim layout
 	@set -e; for config in signoff/*.toml; do \
@@ -42,7 +57,7 @@ signoff: cosim layout
 	  signoff run $$config; \
 	done
 
-test: logic signoff
+test: logic measure signoff
 
 clean:
 	rm -rf $(BUILD)

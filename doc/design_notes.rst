@@ -19,9 +19,10 @@ Top level and benches
   steps of 20 ps at most, and the LO starts at its own time. The truncation-error step control then holds the 40 GHz windows
   near 0.45 ps a step, and ``benches/measure/window.ngs`` stops a run whose window holds fewer
   than one point every 2 ps, which a missed LO start leaves (a 50 ps ceiling let the samples
-  fall on whole LO periods, and the LO went unseen). At typical the conversion gain moved
-  0.012 dB and the 40 GHz leakage 0.8 uV between trtol of 1 and the default 7, which cost
-  24771 and 16423 steps.
+  fall on whole LO periods, and the LO went unseen). At typical, against a run held to
+  0.5 ps steps throughout (132027 steps), the default trtol of 7 (16423 steps) moved the
+  conversion gain by 0.023 dB and the 40 GHz leakage at code 0 by 1.3 uV, which is 0.5 % of
+  the leakage that 40 dB of suppression allows.
 - **Bias generator stuck at zero current.** The first mirror's cascode takes its gate from
   vb_gm, which the PMOS mirror it feeds sets, so zero current is a second stable state. A 2 ns
   supply ramp at typical left the whole circuit at 4 mW instead of 38 mW. An hv nMOS start-up
