@@ -17,56 +17,50 @@ null the LO feedthrough. The upper sideband at 41 GHz is the wanted output.
 
 | Block | File | Content |
 |---|---|---|
-| mixer_core | circuits/mixer_core.sp | quad of 4 x 4 units, gm pair of 2 x 10 units with 200 ohm each, ten Nx=2 tail devices, 100 ohm loads |
-| bias_gen, beta_ref | circuits/bias_gen.sp, circuits/beta_ref.sp | beta-helper references on the 100 uA bench current, PMOS mirror, vb_gm and vb_quad |
-| trim_dac | circuits/trim_dac.sp | 63 steered npn units, 8 uA a code differential |
-| detector | circuits/detector.sp | preamplifier, bipolar squarer, two-pole RC low-pass, follower, replica |
-| comparator | circuits/comparator.sp | two auto-zeroed capacitive-sampling halves used in turn, StrongARM latches, 1.2 V |
-| gimsal | circuits/gimsal.sp | top with kit MIM coupling capacitors |
+| mixer_core | circuits/mixer_core.sp, layout/mixer_core.tcl | quad of 4 x 4 units, gm pair of 2 x 10 units with 200 ohm each, ten Nx=2 tail devices, 100 ohm loads; drawn in Magic from the kit's cells, common-centroid and mirror-symmetric |
+| bias_gen, beta_ref | circuits/bias_gen.sp, circuits/beta_ref.sp | beta-helper references on the 100 uA bench current, PMOS mirror with a start-up device, vb_gm and vb_quad |
+| trim_dac | circuits/trim_dac.sp | binary hv nMOS sinks steered by hv switches from the DAC's own rail, PTAT Widlar reference, 8 uA a code differential |
+| detector | circuits/detector.sp | tuned 40 GHz preamplifier, Gilbert squarer, two-pole RC low-pass, emitter followers, on a rail switched and dropped below vcc |
+| comparator | circuits/comparator.sp | two auto-zeroed capacitive-sampling halves used in turn, StrongARM latches, 1.2 V; phases from the logic |
+| gimsal | circuits/gimsal.sp | top with kit MIM coupling capacitors and estimated wire loads between blocks |
 | lo_balun, rf_balun | circuits/lo_balun.sp, circuits/rf_balun.sp | lumped coupled inductors with Q = 15, off the drawn core |
-| cal_ctrl | rtl/cal_ctrl.sv | bracketing search, three codes a halving, full and bracket modes, code load port |
+| cal_ctrl | rtl/cal_ctrl.sv | bracketing search, three codes a halving, full and bracket modes, code load port, comparator phases from both clock edges |
 
 ## Results
 
-Every figure below is from the transistor schematic in ngspice with the kit's models, made by
-`signoff run signoff/gimsal.toml` on 2026-12-22 (build/signoff/gimsal/spec/values.csv of that
-run). No layout is drawn yet, so nothing is extracted, and no figure comes from a model.
+RESULTS_TABLE
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| Conversion gain (dB) | >= -6 | -3.33 | -3.32 | -5.16 | no operating point |
-| DC power from vcc (mW) | <= 40 | 38.35 | | | |
-| Largest HBT Vce (V) | <= 1.5 | 1.18 | 1.01 | 0.98 | no operating point |
-| Quad forward Vbc (V) | <= 0.3 | 0.04 | 0.28 | 0.16 | no operating point |
-| Supply spur (dBc) | <= -40 | -43.0 | no operating point | -42.7 | no operating point |
-| Phase margin, helper loops (deg) | >= 45 | 64.3 | 65.4 | 70.8 | 63.0 |
-| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | |
+## How the benches run
 
-The rows that are not met or not built yet, with their reasons, are listed in signoff/pending,
-which every run prints. LO suppression after trim, the self-calibration runs, the Verilog-A
-model, the layout and the logic flow are among them.
+Every whole-circuit bench is one transient from zero charge: supplies, the reference current
+and the logic levels ramp in 2 ns with the LO off, the bias settles for 35 to 45 ns, and then
+the LO starts. ngspice's DC operating point of the whole circuit fails at several corners (see
+the design notes), and a power-up is also what the chip does. The IF runs from the start where
+a bench converts, so its AC coupling has settled, and it is held at common mode where a bench
+calibrates. Windows hold whole periods of every tone that is measured. The benches' own
+measurements (phasors, worst spur, settling, HBT headroom, tail probes) are scripts in
+benches/measure/ with known-signal tests in tests/measure/.
+
+The mixer core is simulated as extracted from its layout (C only) in every row of
+signoff/gimsal.toml; the other blocks are transistor schematics with estimated wire loads.
 
 ## Simulation cost
 
-One step of the whole circuit at 0.5 ps costs 13.9 ms of CPU at typical and 16.7 ms at
-slow_cold, measured on a 10 ns slice with the detector on and the comparator clocked
-(benches/step_cost.sp: 20023 steps in 278.8 s and 334.2 s). The core and bias alone take about
-1 ms a step, so the comparator and the DAC set the cost. A 115 ns bracket calibration is then
-about 55 CPU minutes, above the 20 minutes allowed for one run, so the selfcal and startup
-records must move to the model or the comparator must be simplified for the long runs. The
-present CI run, with the trim bench's 20 mismatch runs, takes about 11 minutes of wall time
-on 8 cores.
+SIMULATION_COST
 
 ## Use
 
 The project needs `signoff`, the sign-off command of this machine image, besides ngspice 45
-with its XSPICE shim for Icarus, Icarus Verilog 13, Tcl and the ihp-sg13g2 kit under
-$PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN
-means that everything that failed is on the pending list.
+with its XSPICE shim for Icarus, Icarus Verilog 13, Magic, KLayout, Tcl and the ihp-sg13g2 kit
+under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF
+OPEN means that everything that failed is on the pending list (signoff/pending), which every
+run prints.
 
     bash .ci/setup
     make test
 
-`make test` runs the logic testbench in Icarus and then `signoff run` on every configuration
-in signoff/. While designing, `make sim BENCH=conversion CORNER=typical` runs one bench at one
-corner.
+`make test` runs the logic testbench in Icarus, the measurement tests, and then `signoff run`
+on every configuration in signoff/ (the whole circuit in signoff/gimsal.toml and the drawn
+core alone in signoff/mixer_core.toml). While designing, `make sim BENCH=conversion
+CORNER=typical` runs one bench at one corner, and `make crossings` runs each block's shortest
+bench at the corners that sign-off does not run.
