@@ -102,7 +102,69 @@ Comparator
   removed.
 - **Offset of 0.2 to 0.53 mV with mismatch at slow_hot.** Three fixed-seed samples made 4 to
   16 wrong decisions on 0.4 mV steps. First-stage injection and coupling through the input
-  were ruled out; the bias line that both halves share plays a part. Not fixed yet.
+  were ruled out, and the bias line that both halves shared played a part. Each half now has
+  its own bias, a third auto-zeroed stage shrinks the latch's share, and the loads are rppd,
+  whose mismatch (1.2 % relative sigma) is a quarter of rhigh's (5 %). The preamplifier's
+  residual offset fell to 49 to 80 uV at slow_hot, with no wrong decision in three samples
+  at slow_hot and three at typical.
+- **Sign reversed by three inverting stages.** 45 of 53 decisions were wrong. The couplings
+  from stage 2 to stage 3 are crossed.
+- **Slow later stages.** With 0.4 pF couplings and 25 uA a side, the auto-zero loops of
+  stages 2 and 3 had a time constant near 2.5 ns, and 0.4 mV steps after 30 mV steps were
+  decided wrongly. They now have 0.1 pF couplings and wider switches.
+- **Slow input settling behind 0.5 pF.** The sampling capacitors were raised to 0.5 pF for
+  kT/C, and the input then settled with 1.2 ns at slow_hot. A first stage at 18 times the bias
+  current with a 48/0.13 um input pair and 8 um switches leaves 63 uV of a 30 mV step.
+- **Noise capacitors against overdrive.** A differential capacitor on the first stage's outputs
+  held the saturated swing and dumped it onto the gates when the other half's auto-zero closed,
+  kicking the shared input by 16 mV. One on the second stage cut the noise to 305 uV but caused
+  three wrong decisions after 30 mV steps. Neither was kept.
+- **Comparison noise above its share.** From ``.noise`` at slow_hot, weighted by the
+  difference of two samples one period apart, one comparison carries 350 uV rms referred to
+  the input, 213 uV of it from the detector's 1 kohm source impedance, and the latch adds
+  106 uV of offset. Sampling on 0.5 pF with 1 kohm of source leaves about 160 uV even for a
+  noiseless amplifier, and settling within the high phase caps the capacitor at 0.5 pF. Not
+  met; a lower source impedance from the detector is the lever.
+
+Trim DAC
+--------
+
+- **Slow settling and a bistable level shifter in the first cut.** 63 steered npn units, a
+  latch a bit and switch drivers on the reference node settled to half an LSB only after
+  14.8 ns. The DAC is now binary hv nMOS sinks with hv switches driven by two inverters from a
+  rail of two npn diodes, 50 MOSFETs and 4 HBTs, and settles in 0.7 to 1.25 ns.
+- **Widlar output transistor near saturation.** With its pMOS mirror on the 1.6 V rail, Q2 sat
+  0.31 V forward base-collector. The mirror moved to vcc behind an hv nMOS cascode.
+- **Switch crossover kicked the bias node.** Inverters from a 1.5 V rail cannot make before
+  they break, so each tail node collapses for about 0.3 ns, and the sinks' gate-drain charge
+  kicked nbias. 8.4 pF on nbias holds the kick near 0.2 mV.
+- **Rail droop through the sinks' output conductance.** At slow_hot the tail nodes sat at
+  0.43 V, and a droop of a few mV left 0.75 % of a step at 5 ns. The sinks run at a W/L of 2
+  and the rail current was doubled, which leaves 0.15 to 0.24 %.
+- **Temperature slope.** The offset current of the gm pair rises about 21 % from -40 to 85 C.
+  A Widlar cell mixes a constant share with Vt ln(50), and the LSB rises 1.216 times from
+  slow_cold to slow_hot.
+
+Detector
+--------
+
+- **Preamplifier gain short at 40 GHz.** The first cut's devices at 0.2 mA with 600 ohm loads
+  gave 8.5 dB at slow_hot and moved 3.8 uV a code. Four tuned stages near 2 mA a tail with
+  lumped 800 pH loads give 35 to 56 dB, and at least 1.76 mV a code at every corner.
+- **No rail from an hv nMOS follower.** With body effect its Vgs is 1.4 to 1.6 V, so its gate
+  would need more than vcc. The rail is an hv PMOS switch and four diode drops, pulled to zero
+  while the detector is off.
+- **Gilbert squarer five times below 1/(8 Vt^2).** The card's 28 ohm emitter resistance
+  degenerates it. The squarer runs at 0.5 mA into 700 to 800 ohm.
+- **Stage 1 peaking at fast_cold.** A tuned input with a tuned output peaked by 6 dB; every
+  stage is neutralised by cross-coupled dummy HBTs.
+- **Vce of 1.76 V while waking.** The rail rose faster than the tail bias. A weaker gate
+  driver, a 15 ohm rail drop and loads of 250 ohm after stage 1 keep every HBT under 1.3 V.
+- **Output sign inverted in the first cut.** At 40 GHz the large squarer devices behaved
+  opposite to the low-frequency analysis, and the collector current of the single devices was
+  folded instead.
+- **Output level followed vcc in the first cut.** Resistor loads to vcc moved the output by
+  0.6 V over the supply range; the output is now referred to its complement.
 
 Search logic
 ------------
@@ -111,14 +173,3 @@ Search logic
   the centre, the logic took the lower probe, although a response that is not convex there
   calls for the centre to stay. The upper decision now selects between the centre and the
   upper probe when the lower one has won.
-
-Detector, carried over from the first cut
------------------------------------------
-
-- **Preamplifier gain short at 40 GHz.** Three DC-coupled stages gave 13 dB at typical and
-  about 4 dB at slow_hot. One code moved the output by 53 uV at typical and 3.8 uV at slow_hot
-  instead of 1 mV.
-- **Output sign inverted.** At 40 GHz the large squarer devices behave opposite to the
-  low-frequency analysis. The collector current of the single devices is folded instead.
-- **Output level followed vcc.** A PMOS fold into a resistor and an npn diode to ground
-  cancels the output follower's Vbe.
