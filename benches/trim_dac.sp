@@ -1,33 +1,34 @@
-Gimsal trim DAC into the mixer core: every code, settling, temperature share and supply ripple
+Gimsal trim DAC into the mixer core: every code, settling, temperature share, supply ripple and power-up
 
 * SUPPLIES
-* vcc carries 20 mV for the ripple transfer of the ac analysis only.
-vvcc vcc 0 dc {vdd} ac 0.02
-vvdig vdig 0 {vdig}
+* vcc carries 20 mV for the ripple transfer of the ac analysis only. Every supply and
+* reference has a flat PWL that the power-up case turns into a ramp from zero.
+vvcc vcc 0 dc {vdd} ac 0.02 pwl(0 {vdd} 10n {vdd})
+vvdig vdig 0 dc {vdig} pwl(0 {vdig} 10n {vdig})
 vsvcc vcc vcc_dac 0
 
 * IB_DAC
 * A copy of the bias generator's PMOS mirror on a 100 uA bench reference
-iref pref 0 100u
+iref pref 0 dc 100u pwl(0 100u 10n 100u)
 xmpref pref pref vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 xmpdac ib_dac pref vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 
 * CORE BIAS
 * Replicas of one tail device and one gm unit on bench currents, as the bias generator sets them
-itref vcc tref 1m
+itref vcc tref dc 1m pwl(0 1m 10n 1m)
 xqtref tref tref tref_e 0 npn13G2 Nx=2
 xrtref tref_e 0 0 rppd w=4u l=1.27u b=0
 rtail tref vb_tail 100
 xcbt vb_tail 0 cap_cmim w=20u l=20u
 
-igref vcc gref 0.5m
+igref vcc gref dc 0.5m pwl(0 0.5m 10n 0.5m)
 xqgref gref gref gref_e 0 npn13G2 Nx=1
 rgref gref_e 0 1.6k
 rgm gref vb_gm 100
 xcbg vb_gm 0 cap_cmim w=20u l=20u
 
 * The quad bases sit at 0.4 vcc + 1.28 V and follow the ripple with 0.4 of it.
-vquad quad_ref 0 2.1333
+vquad quad_ref 0 dc 2.1333 pwl(0 2.1333 10n 2.1333)
 rquad_top vcc vb_quad 300
 rquad_bottom quad_ref vb_quad 200
 xcbq vb_quad 0 cap_cmim w=20u l=20u
@@ -87,6 +88,12 @@ let vce_max = vecmax(vce_all)
 set vce_max_v = "$&vce_max"
 let idc = i(vsa) - i(vsb)
 set idc = "$&idc"
+let vdd_op = v(vcc)
+let vdig_op = v(vdig)
+let vquad_op = v(quad_ref)
+set vdd_op = "$&vdd_op"
+set vdig_op = "$&vdig_op"
+set vquad_op = "$&vquad_op"
 
 * SUPPLY RIPPLE
 * Change of the differential current for 20 mV at 100 MHz on vcc, relative to its value
@@ -202,5 +209,39 @@ echo vcc_ua = $&vcc_ua
 echo vdig_ua = $&vdig_ua
 echo ripple_pct = $ripple_pct
 echo vce_max_v = $vce_max_v
+
+* POWER-UP
+* Supplies, references and ib_dac ramp from zero in 10 ns with code 12 held. The figure is the
+* time from the end of the ramp until the differential current stays within 0.1 LSB of its
+* operating point at code 12.
+set lsb_value = "$&lsb"
+alter @vvcc[pwl] = [ 0 0 10n $vdd_op ]
+alter @vvdig[pwl] = [ 0 0 10n $vdig_op ]
+alter @vquad[pwl] = [ 0 0 10n $vquad_op ]
+alter @iref[pwl] = [ 0 0 10n 100u ]
+alter @itref[pwl] = [ 0 0 10n 1m ]
+alter @igref[pwl] = [ 0 0 10n 0.5m ]
+alter @vc0[pulse] = [ 0 0 0 10n 10n 1 2 ]
+alter @vc1[pulse] = [ 0 0 0 10n 10n 1 2 ]
+alter @vc2[pulse] = [ 0 $vdig_op 0 10n 10n 1 2 ]
+alter @vc3[pulse] = [ 0 $vdig_op 0 10n 10n 1 2 ]
+alter @vc4[pulse] = [ 0 0 0 10n 10n 1 2 ]
+alter @vc5[pulse] = [ 0 0 0 10n 10n 1 2 ]
+tran 0.5n 1u uic
+let ramp_end = 10n
+let idiff = i(vsa) - i(vsb)
+let outside = (time ge ramp_end)*(abs(idiff - $idc) gt 0.1*$lsb_value)
+let tlast = vecmax(outside*time)
+let powerup_settle_ns = (tlast - ramp_end)*1e9
+if tlast lt ramp_end
+  let powerup_settle_ns = 0
+end
+let settled_at_end = outside[length(time) - 1] eq 0
+
+if settled_at_end
+  echo powerup_settle_ns = $&powerup_settle_ns
+else
+  echo powerup_settle_ns = failed
+end
 .endc
 .end
