@@ -2,7 +2,7 @@ Gimsal headroom: largest HBT collector-emitter and quad base-collector voltages,
 .include $ROOT/circuits/gimsal.sp
 
 * SUPPLIES AND REFERENCE
-* Each state powers up from zero charge (uic) with the LO off, and the LO starts at 35 ns.
+* Each state powers up from zero charge (uic) with the LO off, the DAC settles, and the LO starts at 600 ns.
 vcc vcc 0 pwl(0 0 2n {vdd})
 vdig vdig 0 pwl(0 0 2n {vdig})
 iref vcc iref pwl(0 0 2n 100u)
@@ -20,7 +20,7 @@ rsn sn if_n 50
 
 * LO, 0 dBm from 50 ohm
 .param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g 35n)
+vlo los 0 sin(0 {a_lo} 40g 600n)
 rlo los lo_in 50
 xlob lo_in 0 lo_p lo_n lo_balun
 
@@ -29,8 +29,8 @@ xrfb rf_p rf_n 0 rf_out rf_balun
 rload rf_out 0 50
 
 * LOGIC
-* While busy the detector is enabled at 15 ns, so it has settled when the LO starts.
-vden den_src 0 pwl(0 0 15n 0 15.1n {vdig*busy})
+* While busy the detector is enabled at 580 ns, so it has settled when the LO starts.
+vden den_src 0 pwl(0 0 580n 0 580.1n {vdig*busy})
 rden den_src det_en 50
 vphase phase 0 0
 vcode code 0 0
@@ -45,7 +45,7 @@ set filetype=binary
 listing expand > hbt_listing.txt
 
 * CONVERTING
-tran 2p 39n 38n 20p uic
+tran 2p 604n 603n 0.2137n uic
 source $measure/window.ngs
 linearize
 write state_convert.raw
@@ -54,7 +54,7 @@ write state_convert.raw
 alterparam if_on = 0
 alterparam busy = 1
 reset
-tran 2p 39n 38n 20p uic
+tran 2p 604n 603n 0.2137n uic
 source $measure/window.ngs
 linearize
 write state_busy.raw

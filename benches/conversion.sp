@@ -2,8 +2,8 @@ Gimsal conversion gain and DC power at -20 dBm IF and 0 dBm LO
 .include $ROOT/circuits/gimsal.sp
 
 * SUPPLIES AND REFERENCE
-* The run powers up from zero charge (uic): supplies and iref ramp in 2 ns and the bias settles
-* with the LO off. The LO starts at 35 ns, and the window is the last IF period.
+* The run powers up from zero charge (uic): supplies and iref ramp in 2 ns, and the bias and the
+* DAC settle with the LO off. The LO starts at 600 ns, and the window is the last IF period.
 vcc vcc 0 pwl(0 0 2n {vdd})
 vdig vdig 0 pwl(0 0 2n {vdig})
 iref vcc iref pwl(0 0 2n 100u)
@@ -20,7 +20,7 @@ rsn sn if_n 50
 
 * LO, 0 dBm from 50 ohm
 .param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g 35n)
+vlo los 0 sin(0 {a_lo} 40g 600n)
 rlo los lo_in 50
 xlob lo_in 0 lo_p lo_n lo_balun
 
@@ -40,10 +40,10 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
-* Steps follow the truncation error, about 0.45 ps in a 40 GHz window. The 20 ps ceiling
-* keeps the LO start from aliasing to nothing while the bias settles.
+* Steps follow the truncation error, about 0.45 ps in a 40 GHz window. The 0.2137 ns ceiling is
+* no whole number of LO periods, so the LO start cannot alias to nothing.
 save v(rf_out) i(vcc) v(vcc)
-tran 0.5p 41n 40n 20p uic
+tran 0.5p 606n 605n 0.2137n uic
 source $measure/window.ngs
 
 * one IF period holds exact bins of 1, 39, 40 and 41 GHz

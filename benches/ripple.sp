@@ -2,7 +2,7 @@ Gimsal supply spurs: 20 mV of 100 MHz ripple on vcc at -20 dBm IF
 .include $ROOT/circuits/gimsal.sp
 
 * SUPPLIES AND REFERENCE
-* The run powers up from zero charge (uic) with the LO off, and the LO starts at 35 ns.
+* The run powers up from zero charge (uic) with the LO off, the DAC settles, and the LO starts at 600 ns.
 * The ripple source keeps the supply's own 0.1 ohm.
 vcc vcc_dc 0 pwl(0 0 2n {vdd})
 vripple vcc_src vcc_dc sin(0 20m 100meg)
@@ -22,7 +22,7 @@ rsn sn if_n 50
 
 * LO, 0 dBm from 50 ohm
 .param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g 35n)
+vlo los 0 sin(0 {a_lo} 40g 600n)
 rlo los lo_in 50
 xlob lo_in 0 lo_p lo_n lo_balun
 
@@ -42,7 +42,7 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 set num_threads=1
 set measure = $ROOT/benches/measure
 save v(rf_out)
-tran 0.5p 48n 38n 20p uic
+tran 0.5p 613n 603n 0.2137n uic
 source $measure/window.ngs
 
 * a 10 ns window holds whole periods of the ripple and of every product

@@ -3,7 +3,7 @@ Gimsal self-calibration: bracket search with supply ripple, then the upper sideb
 .include $ROOT/benches/cosim/cal_ctrl_bridges.sp
 
 * SUPPLIES AND REFERENCE
-* The run powers up from zero charge (uic) with the LO off, and the LO starts at 45 ns. The ripple
+* The run powers up from zero charge (uic) with the LO off, the DAC settles, and the LO starts at 615 ns. The ripple
 * crosses zero at every falling clock edge, where its slope is largest, so a difference between the
 * instants at which the two comparator halves sample it turns into the most offset.
 vcc vcc_dc 0 pwl(0 0 2n {vdd})
@@ -14,19 +14,19 @@ iref vcc iref pwl(0 0 2n 100u)
 rrefout vcc iref 1meg
 
 * IF
-* Held at common mode through the search, then -12 dBm from 176 ns. It starts at the phase of its
+* Held at common mode through the search, then -12 dBm from 746 ns. It starts at the phase of its
 * steady state behind the 2 pF coupling and 1 kohm bias, so little offset is left to decay.
 .param p_if_dbm=-12
 .param a_if={sqrt(8*100*1e-3*10**(p_if_dbm/10))/2}
-vifp sp vcm sin(0 {a_if} 1g 176n 0 -4.5)
-vifn sn vcm sin(0 {-a_if} 1g 176n 0 -4.5)
+vifp sp vcm sin(0 {a_if} 1g 746n 0 -4.5)
+vifn sn vcm sin(0 {-a_if} 1g 746n 0 -4.5)
 vcm vcm 0 1.5
 rsp sp if_p 50
 rsn sn if_n 50
 
 * LO, 0 dBm from 50 ohm
 .param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g 45n)
+vlo los 0 sin(0 {a_lo} 40g 615n)
 rlo los lo_in 50
 xlob lo_in 0 lo_p lo_n lo_balun
 
@@ -35,23 +35,23 @@ xrfb rf_p rf_n 0 rf_out rf_balun
 rload rf_out 0 50
 
 * CLOCK AND CONTROLS
-* 100 MHz with 100 ps edges, rising at 5 ns + k x 10 ns. Codes 6 and -2 are loaded at 35 and
-* 55 ns for the leakage map, and the bracket search starts around code 6 loaded at 65 ns.
+* 100 MHz with 100 ps edges, rising at 5 ns + k x 10 ns. Codes 6 and -2 are loaded at 605 and
+* 625 ns for the leakage map, and the bracket search starts around code 6 loaded at 635 ns.
 vclk clk_src 0 pulse(0 {vdig} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 12n 0 12.1n {vdig})
 rrst rst_src rst_n 50
-vload load_src 0 pwl(0 0 32n 0 32.1n {vdig} 38n {vdig} 38.1n 0 52n 0 52.1n {vdig} 58n {vdig}
-+ 58.1n 0 62n 0 62.1n {vdig} 68n {vdig} 68.1n 0)
+vload load_src 0 pwl(0 0 602n 0 602.1n {vdig} 608n {vdig} 608.1n 0 622n 0 622.1n {vdig} 628n {vdig}
++ 628.1n 0 632n 0 632.1n {vdig} 638n {vdig} 638.1n 0)
 rload_in load_src load 50
-vstart start_src 0 pwl(0 0 62n 0 62.1n {vdig} 68n {vdig} 68.1n 0)
+vstart start_src 0 pwl(0 0 632n 0 632.1n {vdig} 638n {vdig} 638.1n 0)
 rstart start_src start 50
 vfine fine_src 0 {vdig}
 rfine fine_src fine 50
-* code_in: 6 (000110) apart from -2 (111110) between 50 and 60 ns
+* code_in: 6 (000110) apart from -2 (111110) between 620 and 630 ns
 vci_low ci_low 0 0
 vci_high ci_high 0 {vdig}
-vci_map ci_map_src 0 pwl(0 0 50n 0 50.1n {vdig} 60n {vdig} 60.1n 0)
+vci_map ci_map_src 0 pwl(0 0 620n 0 620.1n {vdig} 630n {vdig} 630.1n 0)
 rci0 ci_low ci0 50
 rci1 ci_high ci1 50
 rci2 ci_high ci2 50
@@ -69,7 +69,7 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref busy az_a az_b lat_a lat_b
 set num_threads=1
 set measure = $ROOT/benches/measure
 save v(rf_out) v(busy) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(ci_high)
-tran 0.5p 187n 48n 20p uic
+tran 0.5p 757n 618n 0.2137n uic
 source $measure/window.ngs
 let half = v(ci_high)[0]/2
 
@@ -90,7 +90,7 @@ end
 let code_final = code_final - 64*(code_final ge 32)
 
 * LEAKAGE MAP
-* codes 6 (48 to 49 ns) and -2 (58 to 59 ns) fix the line L0 + c S, with the IF at common mode
+* codes 6 (618 to 619 ns) and -2 (628 to 629 ns) fix the line L0 + c S, with the IF at common mode
 linearize v(rf_out)
 set tone_f = 40e9
 let tone_in = v(rf_out)[0,2000]
@@ -109,7 +109,7 @@ let code_error = abs(code_final - code_best)
 let bracket_offset = 6 - c_best
 
 * TRIMMED WINDOW
-* 186 to 187 ns, 10 ns after the IF starts
+* 756 to 757 ns, 10 ns after the IF starts
 let tone_in = v(rf_out)[276000,278000]
 set tone_f = 41e9
 source $measure/tone.ngs

@@ -3,27 +3,27 @@ Gimsal from power-up: supply ramp, reset, full search against an offset null, th
 .include $ROOT/benches/cosim/cal_ctrl_bridges.sp
 
 * SUPPLIES AND REFERENCE
-* The run powers up from zero charge (uic) with the LO off, the LO starts at 35 ns, and reset is
-* released at 40 ns.
+* The run powers up from zero charge (uic) with the LO off, the DAC settles, the LO starts at 605 ns,
+* and reset is released at 610 ns.
 vcc vcc 0 pwl(0 0 2n {vdd})
 vdig vdig 0 pwl(0 0 2n {vdig})
 iref vcc iref pwl(0 0 2n 100u)
 rrefout vcc iref 1meg
 
 * IF
-* Held at common mode through the search, then -12 dBm from 216 ns. It starts at the phase of its
+* Held at common mode through the search, then -12 dBm from 786 ns. It starts at the phase of its
 * steady state behind the 2 pF coupling and 1 kohm bias, so little offset is left to decay.
 .param p_if_dbm=-12
 .param a_if={sqrt(8*100*1e-3*10**(p_if_dbm/10))/2}
-vifp sp vcm sin(0 {a_if} 1g 216n 0 -4.5)
-vifn sn vcm sin(0 {-a_if} 1g 216n 0 -4.5)
+vifp sp vcm sin(0 {a_if} 1g 786n 0 -4.5)
+vifn sn vcm sin(0 {-a_if} 1g 786n 0 -4.5)
 vcm vcm 0 1.5
 rsp sp if_p 50
 rsn sn if_n 50
 
 * LO, 0 dBm from 50 ohm
 .param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g 35n)
+vlo los 0 sin(0 {a_lo} 40g 605n)
 rlo los lo_in 50
 xlob lo_in 0 lo_p lo_n lo_balun
 
@@ -37,12 +37,12 @@ rload rf_out 0 50
 roffset xdut.inj_a 0 10k
 
 * CLOCK AND CONTROLS
-* 100 MHz with 100 ps edges, rising at 5 ns + k x 10 ns; a full search starts at 45 ns
+* 100 MHz with 100 ps edges, rising at 5 ns + k x 10 ns; a full search starts at 615 ns
 vclk clk_src 0 pulse(0 {vdig} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 40n 0 40.1n {vdig})
+vrst rst_src 0 pwl(0 0 610n 0 610.1n {vdig})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 42n 0 42.1n {vdig} 48n {vdig} 48.1n 0)
+vstart start_src 0 pwl(0 0 612n 0 612.1n {vdig} 618n {vdig} 618.1n 0)
 rstart start_src start 50
 vlow low 0 0
 
@@ -56,7 +56,7 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref busy az_a az_b lat_a lat_b
 set num_threads=1
 set measure = $ROOT/benches/measure
 save v(rf_out) v(busy) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(clk)
-tran 0.5p 227n 42n 20p uic
+tran 0.5p 797n 612n 0.2137n uic
 source $measure/window.ngs
 let half = vecmax(v(clk))/2
 
@@ -75,7 +75,7 @@ end
 let code_final = code_final - 64*(code_final ge 32)
 
 * TRIMMED WINDOW
-* 226 to 227 ns, 10 ns after the IF starts
+* 796 to 797 ns, 10 ns after the IF starts
 linearize v(rf_out)
 let tone_in = v(rf_out)[368000,370000]
 set tone_f = 41e9

@@ -3,7 +3,7 @@ Gimsal step cost: the whole circuit over a 10 ns slice with the LO on, detector 
 .include $ROOT/benches/cosim/cal_ctrl_bridges.sp
 
 * SUPPLIES AND REFERENCE
-* powered up from zero charge (uic) with the LO off; the LO starts at 60 ns
+* powered up from zero charge (uic) with the LO off; the LO starts at 600 ns
 vcc vcc 0 pwl(0 0 2n {vdd})
 vdig vdig 0 pwl(0 0 2n {vdig})
 iref vcc iref pwl(0 0 2n 100u)
@@ -15,19 +15,19 @@ rsp vcm if_p 50
 rsn vcm if_n 50
 
 .param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g 60n)
+vlo los 0 sin(0 {a_lo} 40g 600n)
 rlo los lo_in 50
 xlob lo_in 0 lo_p lo_n lo_balun
 xrfb rf_p rf_n 0 rf_out rf_balun
 rload rf_out 0 50
 
 * LOGIC
-* 100 MHz clock with 100 ps edges through 50 ohm; a full search starts at 45 ns
+* 100 MHz clock with 100 ps edges through 50 ohm; a full search starts at 585 ns
 vclk clk_src 0 pulse(0 {vdig} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdig})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 42n 0 42.1n {vdig} 52n {vdig} 52.1n 0)
+vstart start_src 0 pwl(0 0 582n 0 582.1n {vdig} 588n {vdig} 588.1n 0)
 rstart start_src start 50
 vlow low 0 0
 xlogic vdig 0 clk rst_n start low low low low low low low low lower busy done c0 c1 c2 c3 c4 c5
@@ -40,12 +40,12 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref busy az_a az_b lat_a lat_b
 set num_threads=1
 save v(rf_out) v(lower) v(busy)
 
-* The slice's cost is the difference between a run to 70 ns and one that stops at 60 ns,
+* The slice's cost is the difference between a run to 610 ns and one that stops at 600 ns,
 * both printed by rusage.
-tran 0.5p 60n 59n 20p uic
+tran 0.5p 600n 599n 0.2137n uic
 rusage trantime tranpoints traniter
 reset
-tran 0.5p 70n 60n 20p uic
+tran 0.5p 610n 600n 0.2137n uic
 rusage trantime tranpoints traniter
 let slice_points = length(time)
 echo "slice_points = $&slice_points"

@@ -2,7 +2,7 @@ Gimsal trim drift: calibrated at one end of the temperature range, measured at t
 .include $ROOT/circuits/gimsal.sp
 
 * SUPPLIES AND REFERENCE
-* Each run powers up from zero charge (uic) with the LO off, and the LO starts at 45 ns.
+* Each run powers up from zero charge (uic) with the LO off, the DAC settles, and the LO starts at 610 ns.
 vcc vcc 0 pwl(0 0 2n {vdd})
 vdig vdig 0 pwl(0 0 2n {vdig})
 iref vcc iref pwl(0 0 2n 100u)
@@ -20,7 +20,7 @@ rsn sn if_n 50
 
 * LO, 0 dBm from 50 ohm
 .param a_lo={sqrt(8*50*1e-3)}
-vlo los 0 sin(0 {a_lo} 40g 45n)
+vlo los 0 sin(0 {a_lo} 40g 610n)
 rlo los lo_in 50
 xlob lo_in 0 lo_p lo_n lo_balun
 
@@ -29,15 +29,15 @@ xrfb rf_p rf_n 0 rf_out rf_balun
 rload rf_out 0 50
 
 * TRIM CODE
-* two's complement bits through 50 ohm: the first code until 49 ns, then the second
+* two's complement bits through 50 ohm: the first code until 614 ns, then the second
 .param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0
 .param n0=0 n1=0 n2=0 n3=0 n4=0 n5=0
-vb0 s0 0 pwl(0 {a0*vdig} 49n {a0*vdig} 49.1n {n0*vdig})
-vb1 s1 0 pwl(0 {a1*vdig} 49n {a1*vdig} 49.1n {n1*vdig})
-vb2 s2 0 pwl(0 {a2*vdig} 49n {a2*vdig} 49.1n {n2*vdig})
-vb3 s3 0 pwl(0 {a3*vdig} 49n {a3*vdig} 49.1n {n3*vdig})
-vb4 s4 0 pwl(0 {a4*vdig} 49n {a4*vdig} 49.1n {n4*vdig})
-vb5 s5 0 pwl(0 {a5*vdig} 49n {a5*vdig} 49.1n {n5*vdig})
+vb0 s0 0 pwl(0 {a0*vdig} 614n {a0*vdig} 614.1n {n0*vdig})
+vb1 s1 0 pwl(0 {a1*vdig} 614n {a1*vdig} 614.1n {n1*vdig})
+vb2 s2 0 pwl(0 {a2*vdig} 614n {a2*vdig} 614.1n {n2*vdig})
+vb3 s3 0 pwl(0 {a3*vdig} 614n {a3*vdig} 614.1n {n3*vdig})
+vb4 s4 0 pwl(0 {a4*vdig} 614n {a4*vdig} 614.1n {n4*vdig})
+vb5 s5 0 pwl(0 {a5*vdig} 614n {a5*vdig} 614.1n {n5*vdig})
 rb0 s0 c0 50
 rb1 s1 c1 50
 rb2 s2 c2 50
