@@ -15,14 +15,14 @@ Top level and benches
   only through true gmin stepping, so the fault lies in the size of the whole problem from a
   cold start, not in one device. We stopped asking ngspice for a DC solution of the whole
   circuit. Every whole-circuit bench now powers up from zero charge (``uic``): supplies,
-  reference and logic levels ramp in 2 ns with the LO off, the bias settles for about 60 ns at
-  steps of 20 ps at most, and the LO starts at its own time. The truncation-error step control then holds the 40 GHz windows
-  near 0.45 ps a step, and ``benches/measure/window.ngs`` stops a run whose window holds fewer
-  than one point every 2 ps, which a missed LO start leaves (a 50 ps ceiling let the samples
-  fall on whole LO periods, and the LO went unseen). At typical, against a run held to
-  0.5 ps steps throughout (132027 steps), the default trtol of 7 (16423 steps) moved the
-  conversion gain by 0.023 dB and the 40 GHz leakage at code 0 by 1.3 uV, which is 0.5 % of
-  the leakage that 40 dB of suppression allows.
+  reference and logic levels ramp in 2 ns with the LO off, the bias and the DAC settle for
+  600 ns, and the LO starts at its own time. The truncation-error step control then holds the
+  40 GHz windows near 0.45 ps a step. A 50 ps ceiling on the step let the samples fall on whole
+  LO periods, and the LO start went unseen; the ceiling is now 0.2137 ns, no whole number of
+  periods, and ``benches/measure/window.ngs`` stops a run whose window holds fewer than one
+  point every 2 ps. At typical, against a run held to 0.5 ps steps throughout (132027 steps),
+  the default trtol of 7 (16423 steps) moved the conversion gain by 0.023 dB and the 40 GHz
+  leakage at code 0 by 1.3 uV, which is 0.5 % of the leakage that 40 dB of suppression allows.
 - **Bias generator stuck at zero current.** The first mirror's cascode takes its gate from
   vb_gm, which the PMOS mirror it feeds sets, so zero current is a second stable state. A 2 ns
   supply ramp at typical left the whole circuit at 4 mW instead of 38 mW. An hv nMOS start-up
@@ -141,6 +141,13 @@ Trim DAC
 - **Rail droop through the sinks' output conductance.** At slow_hot the tail nodes sat at
   0.43 V, and a droop of a few mV left 0.75 % of a step at 5 ns. The sinks run at a W/L of 2
   and the rail current was doubled, which leaves 0.15 to 0.24 %.
+- **Slow start after power-up.** The driver rail (15.6 kohm into 3.75 pF) and nbias (32 uA
+  into 9.6 pF, about 30 ns) leave the DAC 353 to 511 ns from the end of a 10 ns supply ramp
+  to within 0.1 LSB (trim_dac bench, powerup_settle_ns). A fast nbias exposes the rail: after
+  each code edge the rail recovers with about 2 ns, and the sinks' gate-drain capacitance
+  carries that recovery into nbias, which only the large capacitor hides. A 128 uA reference
+  without the capacitor powered up in 43 ns but left 1.2 to 1.8 % of a step at 5 ns. Not fixed:
+  the benches power up for 600 ns before the LO starts, and a search must not start earlier.
 - **Temperature slope.** The offset current of the gm pair rises about 21 % from -40 to 85 C.
   A Widlar cell mixes a constant share with Vt ln(50), and the LSB rises 1.216 times from
   slow_cold to slow_hot.
