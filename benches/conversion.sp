@@ -9,11 +9,12 @@ vdig vdig 0 pwl(0 0 2n {vdig})
 iref vcc iref pwl(0 0 2n 100u)
 rrefout vcc iref 1meg
 
-* IF, 100 ohm differential, running from the start so its coupling has settled
+* IF, 100 ohm differential, from 560 ns at the phase of its steady state behind the 2 pF
+* coupling, 20 time constants before the LO starts
 .param p_if_dbm=-20
 .param a_if={sqrt(8*100*1e-3*10**(p_if_dbm/10))/2}
-vifp sp vcm sin(0 {a_if} 1g)
-vifn sn vcm sin(0 {-a_if} 1g)
+vifp sp vcm sin(0 {a_if} 1g 560n 0 -4.5)
+vifn sn vcm sin(0 {-a_if} 1g 560n 0 -4.5)
 vcm vcm 0 1.5
 rsp sp if_p 50
 rsn sn if_n 50

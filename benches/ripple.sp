@@ -14,8 +14,8 @@ rrefout vcc iref 1meg
 * IF at -20 dBm
 .param p_if_dbm=-20
 .param a_if={sqrt(8*100*1e-3*10**(p_if_dbm/10))/2}
-vifp sp vcm sin(0 {a_if} 1g)
-vifn sn vcm sin(0 {-a_if} 1g)
+vifp sp vcm sin(0 {a_if} 1g 560n 0 -4.5)
+vifn sn vcm sin(0 {-a_if} 1g 560n 0 -4.5)
 vcm vcm 0 1.5
 rsp sp if_p 50
 rsn sn if_n 50

@@ -12,8 +12,8 @@ rrefout vcc iref 1meg
 .param if_on=0
 .param p_if_dbm=-12
 .param a_if={sqrt(8*100*1e-3*10**(p_if_dbm/10))/2}
-vifp sp vcm sin(0 {a_if*if_on} 1g)
-vifn sn vcm sin(0 {-a_if*if_on} 1g)
+vifp sp vcm sin(0 {a_if*if_on} 1g 560n 0 -4.5)
+vifn sn vcm sin(0 {-a_if*if_on} 1g 560n 0 -4.5)
 vcm vcm 0 1.5
 rsp sp if_p 50
 rsn sn if_n 50
@@ -55,10 +55,12 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
-set trim_own_temp = 0
-set trim_temp = 27
+source $ROOT/benches/trim_map_codes.ngs
+reset
 save v(rf_out)
 source $ROOT/benches/trim_map.ngs
+reset
+save v(rf_out)
 source $ROOT/benches/trim_window.ngs
 let supp = 20*log10($usb_amp/$lo_amp)
 let untrim = 20*log10($usb_amp/$untrim_amp)

@@ -31,9 +31,11 @@ Top level and benches
   tail within 2 % of its 10.2 mA at typical.
 - **Leakage figures set by the IF coupling's start.** A sine started at phase 0 into the 2 pF
   IF coupling and its 1 kohm bias left a decaying offset of about 16 mV at the gm bases, which
-  set the 23 dB and -43 dBc of the first cut's trim and ripple runs. The IF now runs from the
-  start of the power-up, so its coupling has settled when the LO starts. At typical without
-  mismatch the 40 GHz leakage at code 0 fell from 985 uV to 59 uV.
+  set the 23 dB and -43 dBc of the first cut's trim and ripple runs. At typical without
+  mismatch the 40 GHz leakage at code 0 fell from 985 uV to 59 uV once the IF ran from the
+  start of the power-up. Running it through the whole 600 ns power-up held the steps near
+  0.1 ns and cost 40 s of CPU a run, so the IF now starts 40 ns (20 time constants) before the
+  LO, at the phase of its steady state behind the coupling.
 - **Extracted device names.** The extractor names the core's devices itself (x44 and so on),
   so probes by schematic name fail on the drawn core. The powerup bench finds the tail devices
   by their collector node in ngspice's flat listing (``benches/measure/collector_probes.tcl``),

@@ -35,9 +35,9 @@ RESULTS_TABLE
 Every whole-circuit bench is one transient from zero charge: supplies, the reference current
 and the logic levels ramp in 2 ns with the LO off, the bias settles for 35 to 45 ns, and then
 the LO starts. ngspice's DC operating point of the whole circuit fails at several corners (see
-the design notes), and a power-up is also what the chip does. The IF runs from the start where
-a bench converts, so its AC coupling has settled, and it is held at common mode where a bench
-calibrates. Windows hold whole periods of every tone that is measured. The benches' own
+the design notes), and a power-up is also what the chip does. Where a bench converts, the IF
+starts 40 ns before the LO at the phase of its steady state, so its AC coupling has settled,
+and it is held at common mode where a bench calibrates. Windows hold whole periods of every tone that is measured. The benches' own
 measurements (phasors, worst spur, settling, HBT headroom, tail probes) are scripts in
 benches/measure/ with known-signal tests in tests/measure/.
 
