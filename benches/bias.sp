@@ -45,7 +45,7 @@ set filetype=binary
 listing expand > hbt_listing.txt
 
 * CONVERTING
-tran 2p 604n 603n 0.2137n uic
+tran 2p 604n 603n 1.0137n uic
 source $measure/window.ngs
 linearize
 write state_convert.raw
@@ -54,7 +54,7 @@ write state_convert.raw
 alterparam if_on = 0
 alterparam busy = 1
 reset
-tran 2p 604n 603n 0.2137n uic
+tran 2p 604n 603n 1.0137n uic
 source $measure/window.ngs
 linearize
 write state_busy.raw

@@ -41,10 +41,10 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
-* Steps follow the truncation error, about 0.45 ps in a 40 GHz window. The 0.2137 ns ceiling is
+* Steps follow the truncation error, about 0.45 ps in a 40 GHz window. The 1.0137 ns ceiling is
 * no whole number of LO periods, so the LO start cannot alias to nothing.
 save v(rf_out) i(vcc) v(vcc)
-tran 0.5p 606n 605n 0.2137n uic
+tran 0.5p 606n 605n 1.0137n uic
 source $measure/window.ngs
 
 * one IF period holds exact bins of 1, 39, 40 and 41 GHz

@@ -42,7 +42,7 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 set num_threads=1
 set measure = $ROOT/benches/measure
 save v(rf_out)
-tran 0.5p 613n 603n 0.2137n uic
+tran 0.5p 613n 603n 1.0137n uic
 source $measure/window.ngs
 
 * a 10 ns window holds whole periods of the ripple and of every product

@@ -69,7 +69,7 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref busy az_a az_b lat_a lat_b
 set num_threads=1
 set measure = $ROOT/benches/measure
 save v(rf_out) v(busy) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(ci_high)
-tran 0.5p 757n 618n 0.2137n uic
+tran 0.5p 757n 618n 1.0137n uic
 source $measure/window.ngs
 let half = v(ci_high)[0]/2
 

@@ -42,10 +42,10 @@ save v(rf_out) v(lower) v(busy)
 
 * The slice's cost is the difference between a run to 610 ns and one that stops at 600 ns,
 * both printed by rusage.
-tran 0.5p 600n 599n 0.2137n uic
+tran 0.5p 600n 599n 1.0137n uic
 rusage trantime tranpoints traniter
 reset
-tran 0.5p 610n 600n 0.2137n uic
+tran 0.5p 610n 600n 1.0137n uic
 rusage trantime tranpoints traniter
 let slice_points = length(time)
 echo "slice_points = $&slice_points"

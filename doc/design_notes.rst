@@ -18,7 +18,7 @@ Top level and benches
   reference and logic levels ramp in 2 ns with the LO off, the bias and the DAC settle for
   600 ns, and the LO starts at its own time. The truncation-error step control then holds the
   40 GHz windows near 0.45 ps a step. A 50 ps ceiling on the step let the samples fall on whole
-  LO periods, and the LO start went unseen; the ceiling is now 0.2137 ns, no whole number of
+  LO periods, and the LO start went unseen; the ceiling is now 1.0137 ns, no whole number of
   periods, and ``benches/measure/window.ngs`` stops a run whose window holds fewer than one
   point every 2 ps. At typical, against a run held to 0.5 ps steps throughout (132027 steps),
   the default trtol of 7 (16423 steps) moved the conversion gain by 0.023 dB and the 40 GHz
