@@ -54,6 +54,10 @@ Bias generator
 - **Quad base divider loaded by the base current.** A 66 kohm divider sagged 0.6 V at slow_hot
   under 45 uA of quad base current. The divider now drives an hv PMOS source follower with a
   100 uA pull-up.
+- **Quad forward bias 6 mV over at slow_cold on the drawn core.** With the extracted core the
+  quad's forward base-collector voltage reached 0.306 V at 3.0 V and -40 C. The quad base
+  divider now takes 0.41 of vcc instead of 0.42, which gives 0.290 V there; the largest Vce at
+  3.6 V belongs to the beta-helper (1.47 V), which the divider does not move.
 - **Tail helper loop at 23 degrees.** The 216 fF compensation capacitor that serves the 100 uA
   reference left the tail reference, which drives ten Nx=2 bases and 600 fF of decoupling,
   with 23 degrees of phase margin. The tail reference now has 2.4 pF and 63 degrees or more.
