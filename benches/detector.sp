@@ -66,7 +66,7 @@ vaz vaz 0 0.6
 .save v(det_p) v(det_n) v(out_p) v(out_n) i(vsense) i(vibsense)
 .save v(xdut.sw) v(xdut.rail_d) v(xdut.ref_c) v(xdut.vb_e) v(xdut.vb) v(xdut.rail) v(xdut.helper) v(xdut.b1_p) v(xdut.b1_n) v(xdut.e1) v(xdut.t1) v(xdut.s1_p)
 .save v(xdut.s1_n) v(xdut.e2) v(xdut.t2) v(xdut.s2_p) v(xdut.s2_n) v(xdut.e3) v(xdut.t3) v(xdut.s3_p) v(xdut.s3_n) v(xdut.e4) v(xdut.t4) v(xdut.s4_p)
-.save v(xdut.s4_n) v(xdut.e5) v(xdut.t5) v(xdut.s5_p) v(xdut.s5_n) v(xdut.qa) v(xdut.qb) v(xdut.lower_e) v(xdut.sq_a) v(xdut.sq_b)
+.save v(xdut.s4_n) v(xdut.e5) v(xdut.t5) v(xdut.s5_p) v(xdut.s5_n) v(xdut.qa) v(xdut.qb) v(xdut.lower_e) v(xdut.sq_a) v(xdut.sq_b) v(xdut.col_p) v(xdut.col_n)
 
 .control
 set num_threads=1
@@ -222,8 +222,8 @@ let vce[30] = vecmax(v(xdut.sq_a) - v(xdut.qa))
 let vce[31] = vecmax(v(xdut.sq_b) - v(xdut.qa))
 let vce[32] = vecmax(v(xdut.sq_b) - v(xdut.qb))
 let vce[33] = vecmax(v(xdut.sq_a) - v(xdut.qb))
-let vce[34] = vecmax(v(xdut.rail) - v(det_p))
-let vce[35] = vecmax(v(xdut.rail) - v(det_n))
+let vce[34] = vecmax(v(xdut.col_p) - v(det_p))
+let vce[35] = vecmax(v(xdut.col_n) - v(det_n))
 let vce_max = vecmax(vce)
 
 * FIGURES

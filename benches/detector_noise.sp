@@ -45,7 +45,6 @@ rsb_n sb_n vaz 1k noisy=0
 vaz vaz 0 0.6
 
 .options method=gear reltol=1e-4
-.save v(det_p) v(det_n) v(out_p) v(out_n) v(xdut.s5_p) v(xdut.s5_n)
 
 .control
 set num_threads=1
@@ -80,7 +79,7 @@ let gain40 = gain[38]
 * Input density at 40 GHz sets the beat with the leakage; the integral of the squared
 * density sets the beat of the noise with itself.
 noise v(xdut.s5_p, xdut.s5_n) iprobe lin 119 2g 120g
-setplot noise1
+setplot noise2
 let density = onoise_spectrum^2 + (const.mixer_density*ac2.gain)^2
 let n0 = density[38] / ac2.gain40^2
 let power2 = mean(density^2)*length(density)*1e9
@@ -91,9 +90,9 @@ let own40 = onoise_spectrum[38] / ac2.gain40
 * The filter's noise bandwidth is the integral over the density at 10 MHz, which is still
 * below both poles.
 noise v(det_p, det_n) iprobe dec 40 1meg 3g
-setplot noise3
-let out_noise = noise4.onoise_total
-let filter_band = noise4.onoise_total^2 / onoise_spectrum[40]^2
+setplot noise4
+let out_noise = noise5.onoise_total
+let filter_band = noise5.onoise_total^2 / onoise_spectrum[40]^2
 
 * STEP PER CODE
 * 0.3 mV of residual leakage, then one code more, each level averaged over its last ns
@@ -107,18 +106,18 @@ let step = far_level - near_level
 
 * ONE COMPARISON
 * Both levels of a comparison are independent samples, each in units of the step per code
-let beat = sqrt(8*noise1.n0*noise3.filter_band*(a_near^2 + a_far^2)) / s2
-let self = sqrt(2*8*noise1.power2*noise3.filter_band) / (ac2.gain40^2*s2)
-let own = sqrt(2)*noise3.out_noise / step
+let beat = sqrt(8*noise2.n0*noise4.filter_band*(a_near^2 + a_far^2)) / s2
+let self = sqrt(2*8*noise2.power2*noise4.filter_band) / (ac2.gain40^2*s2)
+let own = sqrt(2)*noise4.out_noise / step
 let ktc = sqrt(2)*sqrt(2*1.380649e-23*358.15/csample) / step
 let total = sqrt(beat^2 + self^2 + own^2 + ktc^2)
 let budget_share = total/6
 
 let gain_db = 20*log10(ac2.gain40)
-let own_nv = noise1.own40*1e9
-let band_ghz = noise1.band/1e9
-let band_mhz = noise3.filter_band/1e6
-let out_uv = noise3.out_noise*1e6
+let own_nv = noise2.own40*1e9
+let band_ghz = noise2.band/1e9
+let band_mhz = noise4.filter_band/1e6
+let out_uv = noise4.out_noise*1e6
 let step_uv = step*1e6
 if near_level < -1e2
   echo "a level measurement failed"

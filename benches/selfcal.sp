@@ -92,6 +92,10 @@ foreach bit 0 1 2 3 4 5
 end
 let code_final = code_final - 64*(code_final ge 32)
 
+* linearize opens a new plot, so the figures so far go to variables
+set cycles = "$&cycles"
+set code_final = "$&code_final"
+
 * LEAKAGE MAP
 * codes 6 (618 to 619 ns) and -2 (628 to 629 ns) fix the line L0 + c S, with the IF at common mode
 linearize v(rf_out)
@@ -108,7 +112,7 @@ let l6r = $map_re
 let l6i = $map_im
 let c_best = 6 - (l6r*sr + l6i*si)/(sr^2 + si^2)
 let code_best = floor(c_best + 0.5)
-let code_error = abs(code_final - code_best)
+let code_error = abs($code_final - code_best)
 let bracket_offset = 6 - c_best
 
 * TRIMMED WINDOW
@@ -121,8 +125,8 @@ set tone_f = 40e9
 source $measure/tone.ngs
 let supp = 20*log10($usb/$tone_amp)
 
-echo "cycles = $&cycles"
-echo "final_code = $&code_final"
+echo "cycles = $cycles"
+echo "final_code = $code_final"
 echo "best_code = $&code_best"
 echo "bracket_offset_codes = $&bracket_offset"
 echo "code_error = $&code_error"

@@ -77,6 +77,10 @@ foreach bit 0 1 2 3 4 5
 end
 let code_final = code_final - 64*(code_final ge 32)
 
+* linearize opens a new plot, so the figures so far go to variables
+set cycles = "$&cycles"
+set code_final = "$&code_final"
+
 * TRIMMED WINDOW
 * 796 to 797 ns, 10 ns after the IF starts
 linearize v(rf_out)
@@ -88,8 +92,8 @@ set tone_f = 40e9
 source $measure/tone.ngs
 let supp = 20*log10($usb/$tone_amp)
 
-echo "cycles = $&cycles"
-echo "final_code = $&code_final"
+echo "cycles = $cycles"
+echo "final_code = $code_final"
 echo "lo_suppression_db = $&supp"
 .endc
 .end

@@ -30,7 +30,11 @@ xcrail rail gnd cap_cmim w=50u l=50u
 * over the corners. The helper feeds the tail bases, which would take a quarter of ib_det
 * at slow_hot. The 6 kohm in the reference collector keeps that device under 1.5 V.
 xmbias helper enable_bar ib_det vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=2p as=2p pd=9u ps=9u
-xrc helper ref_c gnd rppd w=1u l=22.95u b=0   ; 6 kohm
+xrc helper ref_d gnd rppd w=1u l=22.95u b=0   ; 6 kohm
+* While the rail comes up, the reference turns on only once vb clears a Vbe, and until then
+* its collector follows the helper's base to a Vbe above the rail. The cascode, its gate a
+* diode above the rail, holds that collector below the rail during the wake-up.
+xmcas ref_d sw ref_c gnd sg13_hv_nmos w=10u l=0.45u ng=1 ad=3p as=3p pd=11u ps=11u
 xqbias ref_c vb vb_e gnd npn13G2 Nx=1
 xqhelp rail helper vb gnd npn13G2 Nx=1
 xrvb vb gnd gnd rppd w=1u l=77.1u b=0   ; 20 kohm, keeps the helper on
@@ -173,8 +177,12 @@ xrslope_n f_n e2 gnd rppd w=1u l=15.21u b=0
 
 * OUTPUT FOLLOWERS
 * det_n is the complement of det_p, so the level is referred to the squarer's own balance
-xqfp rail f_p det_p gnd npn13G2 Nx=1
-xqfn rail f_n det_n gnd npn13G2 Nx=1
+* The collector resistors take 0.3 V at fast_cold, where the slope path pulls f_p and f_n
+* down and the followers would otherwise reach 1.65 V collector-emitter
+xrcp rail col_p gnd rppd w=1u l=0.89u b=0   ; 300 ohm
+xrcn rail col_n gnd rppd w=1u l=0.89u b=0
+xqfp col_p f_p det_p gnd npn13G2 Nx=1
+xqfn col_n f_n det_n gnd npn13G2 Nx=1
 xrfp det_p gnd gnd rppd w=1u l=3.87u b=0   ; about 1 mA into the sampling capacitors
 xrfn det_n gnd gnd rppd w=1u l=3.87u b=0
 .ends detector
