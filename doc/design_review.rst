@@ -45,7 +45,7 @@ the plan and the run that covers it. A run marked "not built yet" stands in sign
      - serious
      - Both levels of a comparison taken at the same phase one period apart by two comparator
        halves, detector referred to its replica
-     - selfcal with 20 mV of 100 MHz ripple at the worst phase (not built yet)
+     - selfcal with 20 mV of 100 MHz ripple crossing zero at every falling clock edge
    * - Quad above ikf, cold Vbe underestimated, gm pair at 1.5 V at 3.6 V
      - serious
      - Four units a quad device, Vbe from the card at each corner, quad base tracking vcc,
@@ -54,7 +54,7 @@ the plan and the run that covers it. A run marked "not built yet" stands in sign
    * - Three cycles a halving need a half-cycle path from the falling edge
      - moderate
      - Path constrained in the flow's SDC; four cycles a halving still meets 16 in bracket mode
-     - flow setup slack (not built yet) and selfcal cycles (not built yet); the logic bench
+     - flow setup slack (not built yet) and selfcal cycles; the logic bench
        shows 11 cycles in bracket mode
    * - Simulation budget three to five times short
      - serious
@@ -64,7 +64,7 @@ the plan and the run that covers it. A run marked "not built yet" stands in sign
      - moderate
      - Supplies and reference ramp together with the LO off, LO started after
      - every whole-circuit bench now powers up this way; powerup bench at every corner;
-       startup bench (not built yet)
+       startup bench
 
 The revised plan had a second reading of the same kind after the first circuit was simulated.
 
@@ -116,7 +116,7 @@ Cases from a second reading of the plan:
      - serious
      - PTAT share in the DAC's unit current
      - trim_dac bench (lsb ratio between slow_hot and slow_cold); a run that calibrates at one
-       end of the range and measures at the other (not built yet)
+       end of the range and measures at the other (trim_drift, two samples)
    * - Detector noise is left out of the comparison budget and can exceed it
      - serious
      - Every noise source counted against a fifth of 6 S^2 at slow_hot
@@ -126,7 +126,7 @@ Cases from a second reading of the plan:
      - startup runs against a null at least 20 codes from zero, set by a bench current drawn
        from one side of the transconductor; selfcal loads the bracket about six codes from the
        null and compares the final code with the best code from a leakage map
-     - selfcal (bracket_offset_codes, code_error); startup (not built yet)
+     - selfcal (bracket_offset_codes, code_error); startup (final_code, lo_suppression_db)
    * - A bracket search near the end of the range can wrap to the opposite end
      - serious
      - The centre takes the winning probe's clamped code, never m +- h/2
