@@ -23,6 +23,20 @@ Top level and benches
   point every 2 ps. At typical, against a run held to 0.5 ps steps throughout (132027 steps),
   the default trtol of 7 (16423 steps) moved the conversion gain by 0.023 dB and the 40 GHz
   leakage at code 0 by 1.3 uV, which is 0.5 % of the leakage that 40 dB of suppression allows.
+- **Step control and the XSPICE logic.** ngspice sets trtol to 1 by itself wherever XSPICE
+  devices are present, so selfcal and startup, which run the logic through d_cosim, step near
+  0.25 ps in the 40 GHz windows whatever the deck asks. Selfcal took 405951 steps and 33 CPU
+  minutes at typical, which is why it and startup have 45 and 60 minutes.
+- **Trimmed window against the step control.** The trim bench runs at trtol 20 to save steps.
+  In the sign-off run, three of its twenty samples gave 22.3, 20.7 and 16.9 dB, worse than
+  their untrimmed figure, while the same typical sample gave 50.4 dB at the default trtol of 7
+  with the same map (best code 9, 135 uV a code). Without mismatch the two settings agreed
+  within 1.2 uV, so the error grows with the offset that the IF's own integration leaves behind
+  the coupling. Not settled yet: the samples must be checked against fixed 0.5 ps steps.
+- **Detector wake-up at the slow corners.** At slow_hot and slow_cold the transient stops 3 to
+  4 ns after the detector's enable edge with a time step of 1e-21 s at one of the detector's
+  HBTs, after the VBIC thermal limiter has received NaN. The busy state of the bias bench and
+  selfcal at those corners give no value. Not fixed yet.
 - **Bias generator stuck at zero current.** The first mirror's cascode takes its gate from
   vb_gm, which the PMOS mirror it feeds sets, so zero current is a second stable state. A 2 ns
   supply ramp at typical left the whole circuit at 4 mW instead of 38 mW. An hv nMOS start-up
