@@ -113,19 +113,19 @@ check "settle: time to 2 %" {[near $settle 3.91 0.1]}
 set script benches/measure/hbt_headroom.tcl
 set listing $cases/headroom/listing.txt
 set bases qb
-lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_a.raw] status output
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_a.ascii] status output
 check "headroom a: runs" {$status == 0}
 check "headroom a: Vce" {[near [figure $output vce_max_v] 1.40 1e-4]}
 check "headroom a: Vce device" {[string match "*vce_convert_device: q.xcore.xg1.qnpn13g2*" $output]}
 check "headroom a: quad Vbc" {[near [figure $output quad_vbc_max_v] 0.40 1e-4]}
 check "headroom a: quad count" {[figure $output hbts_convert] == 3}
-lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_b.raw] status output
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_b.ascii] status output
 check "headroom b: Vce" {[near [figure $output vce_max_v] 1.45 1e-4]}
 check "headroom b: Vce device" {[string match "*vce_convert_device: q.xcore.xq2.qnpn13g2*" $output]}
 check "headroom b: quad Vbc" {[near [figure $output quad_vbc_max_v] 0.40 1e-4]}
-lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_a.raw busy=$cases/headroom/convert_b.raw] status output
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_a.ascii busy=$cases/headroom/convert_b.ascii] status output
 check "headroom a and b: worst over states" {[near [figure $output vce_max_v] 1.45 1e-4] && [near [figure $output vce_convert_v] 1.40 1e-4]}
-lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_b.raw busy=$cases/headroom/convert_a.raw] status output
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/convert_b.ascii busy=$cases/headroom/convert_a.ascii] status output
 check "headroom b and a: worst over states" {[near [figure $output vce_max_v] 1.45 1e-4] && [near [figure $output vce_busy_v] 1.40 1e-4]}
 file mkdir build/measure
 set here [pwd]
@@ -136,13 +136,13 @@ check "headroom: binary raw written" {$status == 0 && [file exists build/measure
 lassign [run tclsh $script $listing $bases convert=build/measure/binary.raw] status output
 check "headroom binary: Vce" {[near [figure $output vce_max_v] 1.40 1e-4]}
 check "headroom binary: quad Vbc" {[near [figure $output quad_vbc_max_v] 0.40 1e-4]}
-lassign [run tclsh $script $listing $bases convert=$cases/headroom/garbled.raw] status output
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/garbled.ascii] status output
 check "headroom: garbled raw fails" {$status != 0}
-lassign [run tclsh $script $listing $bases convert=$cases/headroom/missing_node.raw] status output
+lassign [run tclsh $script $listing $bases convert=$cases/headroom/missing_node.ascii] status output
 check "headroom: missing node fails" {$status != 0}
-lassign [run tclsh $script $cases/headroom/absent.txt $bases convert=$cases/headroom/convert_a.raw] status output
+lassign [run tclsh $script $cases/headroom/absent.txt $bases convert=$cases/headroom/convert_a.ascii] status output
 check "headroom: missing listing fails" {$status != 0}
-lassign [run tclsh $script $listing nobase convert=$cases/headroom/convert_a.raw] status output
+lassign [run tclsh $script $listing nobase convert=$cases/headroom/convert_a.ascii] status output
 check "headroom: no quad device fails" {$status != 0}
 
 # COLLECTOR PROBES
