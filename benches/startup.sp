@@ -55,9 +55,7 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref busy az_a az_b lat_a lat_b
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
-* The step control runs at trtol 20: against 0.5 ps steps it moved the conversion gain by
-* 0.04 dB and the 40 GHz leakage by 1.2 uV, and it takes 40 % fewer steps than the default.
-option trtol=20
+* ngspice holds trtol at 1 wherever XSPICE devices run, so no step option is set here.
 save v(rf_out) v(busy) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(clk)
 tran 0.5p 797n 612n 1.0137n uic
 source $measure/window.ngs
