@@ -55,17 +55,12 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
-* The step control runs at trtol 20: against 0.5 ps steps it moved the conversion gain by
-* 0.04 dB and the 40 GHz leakage by 1.2 uV, and it takes 40 % fewer steps than the default.
-* A reset drops options, so it is set again after each.
 source $ROOT/benches/trim_map_codes.ngs
 reset
 save v(rf_out)
-option trtol=20
 source $ROOT/benches/trim_map.ngs
 reset
 save v(rf_out)
-option trtol=20
 source $ROOT/benches/trim_window.ngs
 let supp = 20*log10($usb_amp/$lo_amp)
 let untrim = 20*log10($usb_amp/$untrim_amp)

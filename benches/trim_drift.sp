@@ -55,21 +55,16 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
-* The step control runs at trtol 20: against 0.5 ps steps it moved the conversion gain by
-* 0.04 dB and the 40 GHz leakage by 1.2 uV, and it takes 40 % fewer steps than the default.
-* A reset drops options, so it is set again after each.
 
 * COLD TO HOT
 source $ROOT/benches/trim_map_codes.ngs
 reset
 save v(rf_out)
-option trtol=20
 option temp=-40
 source $ROOT/benches/trim_map.ngs
 set code_cold = $code_best
 reset
 save v(rf_out)
-option trtol=20
 option temp=85
 source $ROOT/benches/trim_window.ngs
 let supp_cold_hot = 20*log10($usb_amp/$lo_amp)
@@ -79,13 +74,11 @@ set supp_cold_hot = "$&supp_cold_hot"
 source $ROOT/benches/trim_map_codes.ngs
 reset
 save v(rf_out)
-option trtol=20
 option temp=85
 source $ROOT/benches/trim_map.ngs
 set code_hot = $code_best
 reset
 save v(rf_out)
-option trtol=20
 option temp=-40
 source $ROOT/benches/trim_window.ngs
 let supp_hot_cold = 20*log10($usb_amp/$lo_amp)

@@ -27,12 +27,15 @@ Top level and benches
   devices are present, so selfcal and startup, which run the logic through d_cosim, step near
   0.25 ps in the 40 GHz windows whatever the deck asks. Selfcal took 405951 steps and 33 CPU
   minutes at typical, which is why it and startup have 45 and 60 minutes.
-- **Trimmed window against the step control.** The trim bench runs at trtol 20 to save steps.
-  In the sign-off run, three of its twenty samples gave 22.3, 20.7 and 16.9 dB, worse than
-  their untrimmed figure, while the same typical sample gave 50.4 dB at the default trtol of 7
-  with the same map (best code 9, 135 uV a code). Without mismatch the two settings agreed
-  within 1.2 uV, so the error grows with the offset that the IF's own integration leaves behind
-  the coupling. Not settled yet: the samples must be checked against fixed 0.5 ps steps.
+- **Trimmed window against the step control.** The trim bench ran at trtol 20 to save steps.
+  In the sign-off run of 571d474, three of its twenty samples gave 22.3, 20.7 and 16.9 dB,
+  worse than their untrimmed figure. Rerun with the same code and the IF on, typical sample 2
+  showed 11.6 mV of 40 GHz at 613 ns that decayed with about 2 ns to 0.28 mV at 621 ns, while
+  trtol 7 and trtol 1 gave 194 to 164 uV over the same windows and agreed within 10 uV (slow_hot
+  sample 4: 176 to 158 uV). The sidebands agreed within 0.01 dB. The decaying tone is an error
+  of the loose step control, left where the LO starts under a running IF. The trim and
+  trim_drift benches now run at the default trtol. The leakage still falls by about 1 dB from
+  the trimmed window (5 ns after the LO starts) to 13 ns, so the window reads on the safe side.
 - **Detector wake-up at the slow corners.** At slow_hot and slow_cold the transient stops 3 to
   4 ns after the detector's enable edge with a time step of 1e-21 s at one of the detector's
   HBTs, after the VBIC thermal limiter has received NaN. The busy state of the bias bench and
