@@ -55,7 +55,9 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref busy az_a az_b lat_a lat_b
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
-* ngspice holds trtol at 1 wherever XSPICE devices run, so no step option is set here.
+* ngspice drops trtol to 1 wherever XSPICE devices run. xtrtol keeps the default step control
+* of the other benches, which gave selfcal the same codes and window in two thirds of the time.
+set xtrtol=7
 save v(rf_out) v(busy) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(clk)
 tran 0.5p 797n 612n 1.0137n uic
 source $measure/window.ngs
