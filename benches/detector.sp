@@ -187,7 +187,7 @@ let lo_amp = (lo_hi - lo_lo)/2*1e3
 * HEADROOM
 * Every detector HBT over the whole run: off, waking, on and off again. The dummy
 * units of the neutralization have their emitter on their base.
-let vce = vector(36)
+let vce = vector(37)
 let vce[0] = vecmax(v(xdut.sw) - v(xdut.rail_d))
 let vce[1] = vecmax(v(xdut.ref_c) - v(xdut.vb_e))
 let vce[2] = vecmax(v(xdut.rail) - v(xdut.vb))
@@ -224,6 +224,7 @@ let vce[32] = vecmax(v(xdut.sq_b) - v(xdut.qb))
 let vce[33] = vecmax(v(xdut.sq_a) - v(xdut.qb))
 let vce[34] = vecmax(v(xdut.col_p) - v(det_p))
 let vce[35] = vecmax(v(xdut.col_n) - v(det_n))
+let vce[36] = vecmax(v(xdut.helper) - v(xdut.ref_c))
 let vce_max = vecmax(vce)
 
 * FIGURES

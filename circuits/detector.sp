@@ -11,8 +11,8 @@ xrpull vcc enable_bar gnd rhigh w=0.5u l=55u b=0
 xmi1p enable_hv enable_bar vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=2p as=2p pd=9u ps=9u
 xmi1n enable_hv enable_bar gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=1p as=1p pd=5u ps=5u
 xmi2p supply_off enable_hv vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2 ad=5p as=5p pd=25u ps=25u
-* Weak on purpose: the supply switch turns on slowly, so the tail bias is up before
-* the rail and no tail sees the whole rail while its emitter is still low.
+* Weak on purpose: the supply switch turns on over a few ns, so the tail bias, which the
+* helper draws from the rail, keeps up with the rail and no tail sees the whole rail.
 xmi2n supply_off enable_hv gnd gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1p as=1p pd=5u ps=5u
 
 * SUPPLY
@@ -28,13 +28,11 @@ xcrail rail gnd cap_cmim w=50u l=50u
 * ib_det sets 0.49 V across the reference emitter resistor. Its rsil share (+3100 ppm/K)
 * makes the preamplifier tails rise with temperature, so that gm, and the gain, move less
 * over the corners. The helper feeds the tail bases, which would take a quarter of ib_det
-* at slow_hot. The 6 kohm in the reference collector keeps that device under 1.5 V.
+* at slow_hot.
 xmbias helper enable_bar ib_det vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=2p as=2p pd=9u ps=9u
-xrc helper ref_d gnd rppd w=1u l=22.95u b=0   ; 6 kohm
-* While the rail comes up, the reference turns on only once vb clears a Vbe, and until then
-* its collector follows the helper's base to a Vbe above the rail. The cascode, its gate a
-* diode above the rail, holds that collector below the rail during the wake-up.
-xmcas ref_d sw ref_c gnd sg13_hv_nmos w=10u l=0.45u ng=1 ad=3p as=3p pd=11u ps=11u
+* The diode in the reference collector keeps that device at Vce = Vbe, including the
+* wake-up, when the reference is still off and the helper's base sits a Vbe above the rail.
+xqdrop helper helper ref_c gnd npn13G2 Nx=1
 xqbias ref_c vb vb_e gnd npn13G2 Nx=1
 xqhelp rail helper vb gnd npn13G2 Nx=1
 xrvb vb gnd gnd rppd w=1u l=77.1u b=0   ; 20 kohm, keeps the helper on
@@ -114,7 +112,7 @@ xrp4b rail s4_p gnd rppd w=2u l=0.887u b=0
 
 * LIMITER
 * The squarer never sees more than this stage's swing, 1 mA into 110 ohm, about 0.11 V peak
-* differential at slow_hot and 0.15 V at fast_cold. A quad driven beyond about 0.15 V makes
+* differential at slow_hot and at fast_cold. A quad driven beyond about 0.15 V makes
 * the output fall as the level rises, because its emitter node then slews at 80 GHz faster
 * than the lower pair's current can follow. The load is a real tank (180 pH with a MIM
 * capacitor), so that the harmonics of the limited wave, which reach the two squarer ports
@@ -154,18 +152,17 @@ xquc sq_b s5_p qb gnd npn13G2 Nx=1
 xqud sq_a s5_n qb gnd npn13G2 Nx=1
 
 * FILTER
-* First pole at the quad collectors, 1.8 kohm and 0.18 pF; second pole 2 kohm against the
-* 4 kohm of the slope path, and 0.23 pF. Both are near 0.4 ns at slow_hot, just inside the
-* settling budget, because a narrower noise band is worth more than speed here. The capacitors
-* return to the rail, so supply ripple stays common mode.
+* First pole at the quad collectors, 1.8 kohm and 0.18 pF, 0.42 ns at slow_hot; second pole
+* 2 kohm against the 4 kohm of the slope path, and 0.12 pF. The capacitors return to the
+* rail, so supply ripple stays common mode.
 xrsa rail sq_a gnd rppd w=1u l=6.70u b=0   ; 1.8 kohm
 xrsb rail sq_b gnd rppd w=1u l=6.70u b=0
 xc1a sq_a rail cap_cmim w=11u l=11u
 xc1b sq_b rail cap_cmim w=11u l=11u
 xr2p sq_b f_p gnd rppd w=1u l=7.47u b=0
 xr2n sq_a f_n gnd rppd w=1u l=7.47u b=0
-xc2p f_p rail cap_cmim w=12.4u l=12.4u
-xc2n f_n rail cap_cmim w=12.4u l=12.4u
+xc2p f_p rail cap_cmim w=9u l=9u
+xc2n f_n rail cap_cmim w=9u l=9u
 
 * SATURATION SLOPE
 * The squarer's output sags by up to 2 % once the limiter saturates. The emitter node of
@@ -177,12 +174,12 @@ xrslope_n f_n e2 gnd rppd w=1u l=15.21u b=0
 
 * OUTPUT FOLLOWERS
 * det_n is the complement of det_p, so the level is referred to the squarer's own balance
-* The collector resistors take 0.3 V at fast_cold, where the slope path pulls f_p and f_n
-* down and the followers would otherwise reach 1.65 V collector-emitter
-xrcp rail col_p gnd rppd w=1u l=0.89u b=0   ; 300 ohm
-xrcn rail col_n gnd rppd w=1u l=0.89u b=0
+* The slope path pulls f_p and f_n down, and the outputs sit low (0.26 V at slow_cold).
+* The collector resistors keep the followers under 1.5 V collector-emitter at every corner.
+xrcp rail col_p gnd rppd w=1u l=1.66u b=0   ; 500 ohm
+xrcn rail col_n gnd rppd w=1u l=1.66u b=0
 xqfp col_p f_p det_p gnd npn13G2 Nx=1
 xqfn col_n f_n det_n gnd npn13G2 Nx=1
-xrfp det_p gnd gnd rppd w=1u l=3.87u b=0   ; about 1 mA into the sampling capacitors
-xrfn det_n gnd gnd rppd w=1u l=3.87u b=0
+xrfp det_p gnd gnd rppd w=1u l=2.83u b=0   ; 800 ohm, 0.3 to 1.3 mA into the sampling capacitors
+xrfn det_n gnd gnd rppd w=1u l=2.83u b=0
 .ends detector

@@ -36,10 +36,25 @@ Top level and benches
   of the loose step control, left where the LO starts under a running IF. The trim and
   trim_drift benches now run at the default trtol. The leakage still falls by about 1 dB from
   the trimmed window (5 ns after the LO starts) to 13 ns, so the window reads on the safe side.
-- **Detector wake-up at the slow corners.** At slow_hot and slow_cold the transient stops 3 to
-  4 ns after the detector's enable edge with a time step of 1e-21 s at one of the detector's
-  HBTs, after the VBIC thermal limiter has received NaN. The busy state of the bias bench and
-  selfcal at those corners give no value. Not fixed yet.
+- **Detector wake-up at the slow corners.** The transient stops about 3.6 ns after the
+  detector's enable edge, with a time step of 1e-21 s, once the VBIC thermal limiter has
+  received NaN. The helper's collector is on the rail, so vb follows the rail until the
+  reference regulates and every tail sits near Vce = 0 during the ramp. All tails, pairs and
+  both followers then turn on together as the rail passes 0.6 to 0.9 V, the emitters of
+  stages 2 and 3 drop 0.5 V in 0.15 ns, and the thermal node of the follower that moves first
+  goes NaN (xqfn, xqfp or bias_gen's xqgf, depending on the run). No node leaves the rails.
+  Attempts, each in the bias bench's busy state with the enable edge moved over 577 to 584 ns:
+
+  1. A supply switch four times slower: still stops at the same rail voltage.
+  2. ib_det sent to ground while off, so the enable step draws less: still stops.
+  3. The helper's collector one diode below sw, so vb leads the rail: no stop at slow_hot in
+     4 of 4 edge times, but the helper reaches 1.85 V collector-emitter at fast_cold during
+     the wake-up, when sw jumps to 3.5 V while vb lags. Taken back out.
+
+  The reference collector diode of the present detector (in place of the 6 kohm and its
+  cascode) lets slow_cold through in every edge time tried. At slow_hot three of four edge
+  times still stop. A collector supply for the helper that leads the rail but is held below
+  the helper's base by a fixed drop is the next step.
 - **Bias generator stuck at zero current.** The first mirror's cascode takes its gate from
   vb_gm, which the PMOS mirror it feeds sets, so zero current is a second stable state. A 2 ns
   supply ramp at typical left the whole circuit at 4 mW instead of 38 mW. An hv nMOS start-up
