@@ -40,12 +40,13 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref busy az_a az_b lat_a lat_b
 set num_threads=1
 save v(rf_out) v(lower) v(busy)
 
-* The slice's cost is the difference between a run to 610 ns and one that stops at 600 ns,
-* both printed by rusage.
-tran 0.5p 600n 599n 1.0137n uic
+* A reset would reload the logic's co-simulation with no ports, so the run stops at the start
+* of the slice and resumes. The slice is the difference of the two reports.
+stop when time > 600n
+tran 0.5p 610n 599n 1.0137n uic
 rusage trantime tranpoints traniter
-reset
-tran 0.5p 610n 600n 1.0137n uic
+delete all
+resume
 rusage trantime tranpoints traniter
 let slice_points = length(time)
 echo "slice_points = $&slice_points"
