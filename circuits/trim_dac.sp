@@ -7,10 +7,13 @@
 * and the sinks keep 0.48 V at slow_hot. The diodes take about 100 uA, because the rail's
 * recovery after a code change sets the slow part of the settling through the sinks' output
 * conductance.
+* The rail capacitor is small on purpose: a code change droops the rail by up to 170 mV, but it
+* recovers in about 3 ns. With 1.8 pF the slower recovery dragged the tails and, through the
+* sinks' gate-drain capacitance, nbias, and left 0.39 % of a step at 5 ns at slow_hot.
 xrr vcc rail gnd rppd w=1u l=60u b=0
 xqr1 rail rail rail_mid gnd npn13G2 Nx=1
 xqr2 rail_mid rail_mid gnd gnd npn13G2 Nx=1
-xcr rail gnd cap_cmim w=50u l=50u
+xcr rail gnd cap_cmim w=21u l=21u
 
 * PTAT REFERENCE
 * Widlar cell with a degenerated diode. The 70 mV that ib_dac drops on xr1 is the constant
@@ -24,13 +27,22 @@ xmc pmir rail q2_c gnd sg13_hv_nmos w=32u l=0.45u ng=4 ad=8p as=12p pd=2u ps=19u
 
 * The mirror runs from vcc, not from the rail, so the drivers' charge never reaches the reference.
 xmp1 pmir pmir vcc vcc sg13_hv_pmos w=8u l=1u ng=1 ad=4p as=4p pd=9u ps=9u
-xmp2 nbias pmir vcc vcc sg13_hv_pmos w=16u l=1u ng=2 ad=4p as=8p pd=1u ps=18u  $ 32 uA
-xmref nbias nbias gnd gnd sg13_hv_nmos w=32u l=2u ng=4 ad=8p as=12p pd=2u ps=19u  $ eight sink units
+xmp2 nref pmir vcc vcc sg13_hv_pmos w=16u l=1u ng=2 ad=4p as=8p pd=1u ps=18u  $ 32 uA
+xmref nref nbias gnd gnd sg13_hv_nmos w=32u l=2u ng=4 ad=8p as=12p pd=2u ps=19u  $ eight sink units
 
 * A tail node collapses for about 0.3 ns while its switches cross, and the sinks' gate-drain
-* charge kicks nbias. 8.4 pF keeps the kick near 0.2 mV and makes its decay (about 30 ns) slow
-* against the 10 ns code period.
-xcn nbias gnd cap_cmim w=75u l=75u
+* charge kicks nbias by up to 7 mV. A larger capacitor lowers the kick but slows the last
+* millivolts after power-up, which the boost below leaves to the diode.
+xcn nbias gnd cap_cmim w=50u l=50u
+
+* START-UP BOOST
+* The reference diode closes through xrs, so a shortfall of its current lifts nref above nbias.
+* xms takes part of that shortfall and xmb returns 14 times as much from vcc, which brings nbias
+* up in about 10 ns instead of 300 ns. Once the mirror balances, xrs carries no current and both
+* devices sit at zero Vgs, so the boost changes neither the mirror ratio nor the LSB.
+xrs nref nbias gnd rhigh w=0.5u l=100u b=0  $ 270 kohm
+xms nref nref nbias gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.25p as=0.25p pd=1.5u ps=1.5u
+xmb vcc nref nbias gnd sg13_hv_nmos w=7u l=0.45u ng=1 ad=3.5p as=3.5p pd=8u ps=8u
 
 * BITS
 * Sinks are 4 uA units of 4u/2u (Vov about 0.2 V), one device of the summed area a bit.

@@ -161,8 +161,15 @@ Comparator
   difference of two samples one period apart, one comparison carries 350 uV rms referred to
   the input, 213 uV of it from the detector's 1 kohm source impedance, and the latch adds
   106 uV of offset. Sampling on 0.5 pF with 1 kohm of source leaves about 160 uV even for a
-  noiseless amplifier, and settling within the high phase caps the capacitor at 0.5 pF. Not
-  met; a lower source impedance from the detector is the lever.
+  noiseless amplifier, and settling within the high phase caps the capacitor at 0.5 pF.
+  Against the budget of a fifth of 6 S^2 this is about 2.4 steps a code where 1.2 are allowed,
+  and the mixer's own output noise beating with the leakage takes 0.9 to 1 step of it alone
+  with filter poles of 0.45 ns. Three attempts are recorded above: a 73 fF capacitor across the
+  second stage, a differential capacitor on the first stage's outputs, and one on the second
+  stage's outputs. The best of them, 305 uV, came with wrong decisions after large steps, so
+  350 uV stands. Not met. A narrower detector filter would cut the beat noise but breaks the
+  settling budget of the clock's high phase, and a lower source impedance from the detector
+  is the lever left for the comparator's share.
 
 Trim DAC
 --------
@@ -170,7 +177,7 @@ Trim DAC
 - **Slow settling and a bistable level shifter in the first cut.** 63 steered npn units, a
   latch a bit and switch drivers on the reference node settled to half an LSB only after
   14.8 ns. The DAC is now binary hv nMOS sinks with hv switches driven by two inverters from a
-  rail of two npn diodes, 50 MOSFETs and 4 HBTs, and settles in 0.7 to 1.25 ns.
+  rail of two npn diodes, 48 MOSFETs and 4 HBTs, and settles in 0.7 to 1.25 ns.
 - **Widlar output transistor near saturation.** With its pMOS mirror on the 1.6 V rail, Q2 sat
   0.31 V forward base-collector. The mirror moved to vcc behind an hv nMOS cascode.
 - **Switch crossover kicked the bias node.** Inverters from a 1.5 V rail cannot make before
@@ -179,13 +186,23 @@ Trim DAC
 - **Rail droop through the sinks' output conductance.** At slow_hot the tail nodes sat at
   0.43 V, and a droop of a few mV left 0.75 % of a step at 5 ns. The sinks run at a W/L of 2
   and the rail current was doubled, which leaves 0.15 to 0.24 %.
-- **Slow start after power-up.** The driver rail (15.6 kohm into 3.75 pF) and nbias (32 uA
-  into 9.6 pF, about 30 ns) leave the DAC 353 to 511 ns from the end of a 10 ns supply ramp
-  to within 0.1 LSB (trim_dac bench, powerup_settle_ns). A fast nbias exposes the rail: after
-  each code edge the rail recovers with about 2 ns, and the sinks' gate-drain capacitance
-  carries that recovery into nbias, which only the large capacitor hides. A 128 uA reference
-  without the capacitor powered up in 43 ns but left 1.2 to 1.8 % of a step at 5 ns. Not fixed:
-  the benches power up for 600 ns before the LO starts, and a search must not start earlier.
+- **Slow start after power-up.** A 32 uA reference slewed 9.6 pF on nbias, and the DAC took
+  353 to 511 ns after a 10 ns ramp to come within 0.1 LSB, so every whole-circuit bench powered
+  up for 600 ns before the LO started. The reference diode now closes through 270 kohm. A small
+  nMOS diode senses any shortfall of its current, and a 14 times wider nMOS follower returns it
+  from vcc. Both sit at zero Vgs once the mirror balances, so the LSB and the static current
+  do not move. With 3.75 pF on nbias the DAC is within 0.1 LSB 11 to 49 ns after the ramp
+  (trim_dac bench, powerup_settle_ns, every corner).
+- **Follower boost overshot.** A follower driven straight from the reference node overshot by
+  2 to 4 LSB, and its power-up time swung from 12 to 157 ns with small changes of size. Sensing
+  the shortfall and mirroring it keeps the gate within one Vgs of nbias.
+- **Rail recovery set the residual.** With less capacitance on nbias, the 2 ns recovery of the
+  rail after a code edge dragged the tails, and through the sinks' gate-drain capacitance also
+  nbias, which left 0.3 to 0.8 % of a step at 5 ns. The rail capacitor is now 0.66 pF: the rail
+  droops up to 170 mV but recovers in about 3 ns, which leaves 0.12 to 0.16 % and settles to
+  half an LSB in 1.5 to 2.2 ns. With 1.8 pF the residual was 0.39 % at slow_hot. Capacitors on
+  the tail nodes (3.9 %) and an always-on follower loop on nbias (rang, 10 LSB overshoot) were
+  rejected.
 - **Temperature slope.** The offset current of the gm pair rises about 21 % from -40 to 85 C.
   A Widlar cell mixes a constant share with Vt ln(50), and the LSB rises 1.216 times from
   slow_cold to slow_hot.
