@@ -33,9 +33,12 @@ Top level and benches
   showed 11.6 mV of 40 GHz at 613 ns that decayed with about 2 ns to 0.28 mV at 621 ns, while
   trtol 7 and trtol 1 gave 194 to 164 uV over the same windows and agreed within 10 uV (slow_hot
   sample 4: 176 to 158 uV). The sidebands agreed within 0.01 dB. The decaying tone is an error
-  of the loose step control, left where the LO starts under a running IF. The trim and
-  trim_drift benches now run at the default trtol. The leakage still falls by about 1 dB from
-  the trimmed window (5 ns after the LO starts) to 13 ns, so the window reads on the safe side.
+  of the loose step control, left where the LO starts under a running IF. The default trtol
+  was not enough either: with the present detector, slow_hot sample 1 gave 19.5 dB at trtol 7,
+  with 12.5 mV at 613 ns decaying to 0.13 mV at 621 ns, while trtol 1 gave a flat 101 to
+  109 uV (53.3 dB). An LO started with a 2 ns raised-cosine envelope gave the same error as
+  the abrupt start, so the start's edge is not what excites it. The trim and trim_drift
+  benches now run at trtol 1, which costs about twice the steps in their LO windows.
 - **Detector wake-up at the slow corners.** The transient stops about 3.6 ns after the
   detector's enable edge, with a time step of 1e-21 s, once the VBIC thermal limiter has
   received NaN. The helper's collector is on the rail, so vb follows the rail until the
@@ -177,7 +180,7 @@ Trim DAC
 - **Slow settling and a bistable level shifter in the first cut.** 63 steered npn units, a
   latch a bit and switch drivers on the reference node settled to half an LSB only after
   14.8 ns. The DAC is now binary hv nMOS sinks with hv switches driven by two inverters from a
-  rail of two npn diodes, 48 MOSFETs and 4 HBTs, and settles in 0.7 to 1.25 ns.
+  rail of two npn diodes, 48 MOSFETs and 4 HBTs.
 - **Widlar output transistor near saturation.** With its pMOS mirror on the 1.6 V rail, Q2 sat
   0.31 V forward base-collector. The mirror moved to vcc behind an hv nMOS cascode.
 - **Switch crossover kicked the bias node.** Inverters from a 1.5 V rail cannot make before
