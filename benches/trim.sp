@@ -55,14 +55,14 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
-* At the default trtol of 7, some samples left a 40 GHz error of several mV where the LO starts,
-* decaying with about 2 ns through the windows, which trtol 1 does not show. A reset drops
-* options, so trtol is set again after each.
 source $ROOT/benches/trim_map_codes.ngs
 reset
 save v(rf_out)
-option trtol=1
 source $ROOT/benches/trim_map.ngs
+
+* With the IF on, the default trtol of 7 left a 40 GHz error of several mV in some samples,
+* decaying with about 2 ns through the window, which trtol 1 does not show. The reset drops
+* options, so trtol is set after it.
 reset
 save v(rf_out)
 option trtol=1

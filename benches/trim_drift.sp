@@ -55,13 +55,12 @@ xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phas
 .control
 set num_threads=1
 set measure = $ROOT/benches/measure
-* trtol 1 as in the trim bench, set again after each reset
+* The trimmed windows run at trtol 1, as in the trim bench.
 
 * COLD TO HOT
 source $ROOT/benches/trim_map_codes.ngs
 reset
 save v(rf_out)
-option trtol=1
 option temp=-40
 source $ROOT/benches/trim_map.ngs
 set code_cold = $code_best
@@ -77,7 +76,6 @@ set supp_cold_hot = "$&supp_cold_hot"
 source $ROOT/benches/trim_map_codes.ngs
 reset
 save v(rf_out)
-option trtol=1
 option temp=85
 source $ROOT/benches/trim_map.ngs
 set code_hot = $code_best

@@ -37,8 +37,10 @@ Top level and benches
   was not enough either: with the present detector, slow_hot sample 1 gave 19.5 dB at trtol 7,
   with 12.5 mV at 613 ns decaying to 0.13 mV at 621 ns, while trtol 1 gave a flat 101 to
   109 uV (53.3 dB). An LO started with a 2 ns raised-cosine envelope gave the same error as
-  the abrupt start, so the start's edge is not what excites it. The trim and trim_drift
-  benches now run at trtol 1, which costs about twice the steps in their LO windows.
+  the abrupt start, so the start's edge is not what excites it. The trimmed windows of the
+  trim and trim_drift benches now run at trtol 1. Their leakage maps, with the IF at common
+  mode, stay at the default: their codes and floors agreed within 0.1 dB between trtol 20 and
+  trtol 7 in every sample.
 - **Detector wake-up at the slow corners.** The transient stops about 3.6 ns after the
   detector's enable edge, with a time step of 1e-21 s, once the VBIC thermal limiter has
   received NaN. The helper's collector is on the rail, so vb follows the rail until the
