@@ -39,8 +39,8 @@ Top level and benches
   109 uV (53.3 dB). An LO started with a 2 ns raised-cosine envelope gave the same error as
   the abrupt start, so the start's edge is not what excites it. The trimmed windows of the
   trim and trim_drift benches now run at trtol 1. Their leakage maps, with the IF at common
-  mode, stay at the default: their codes and floors agreed within 0.1 dB between trtol 20 and
-  trtol 7 in every sample.
+  mode, stay at the default: the untrimmed figures of the 20 samples agreed within 0.15 dB
+  between the sign-off run at trtol 20 and a run at trtol 7.
 - **Detector wake-up at the slow corners.** The transient stops about 3.6 ns after the
   detector's enable edge, with a time step of 1e-21 s, once the VBIC thermal limiter has
   received NaN. The helper's collector is on the rail, so vb follows the rail until the
