@@ -61,12 +61,15 @@ the LO feedthrough of the layout without mismatch is 15.5 to 22.4 uV as an input
 ## How the benches run
 
 Every whole-circuit bench is one transient from zero charge: supplies, the reference current
-and the logic levels ramp in 2 ns with the LO off, the bias settles for 35 to 45 ns, and then
-the LO starts. ngspice's DC operating point of the whole circuit fails at several corners (see
-the design notes), and a power-up is also what the chip does. Where a bench converts, the IF
-starts 40 ns before the LO at the phase of its steady state, so its AC coupling has settled,
-and it is held at common mode where a bench calibrates. Windows hold whole periods of every tone that is measured. The benches' own
-measurements (phasors, worst spur, settling, HBT headroom, tail probes) are scripts in
+and the logic levels ramp in 2 ns with the LO off, and the LO starts at 600 to 615 ns. The bias
+settles within 18 ns and the trim DAC within 49 ns; the long power-up is left from an earlier
+DAC that needed up to 511 ns, and costs little because ngspice takes large steps while the LO
+is off. ngspice's DC operating point of the whole circuit fails at several corners (see the
+design notes), and a power-up is also what the chip does. Where a bench converts, the IF
+starts at 560 ns at the phase of its steady state, so its AC coupling has settled. selfcal
+and startup hold it at common mode through the search and start it, at the same phase, 10 ns
+before their window. Windows hold whole periods of every tone that is measured. The benches'
+own measurements (phasors, worst spur, settling, HBT headroom, tail probes) are scripts in
 benches/measure/ with known-signal tests in tests/measure/.
 
 The mixer core is simulated as extracted from its layout (C only) in every row of
