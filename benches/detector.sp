@@ -187,44 +187,43 @@ let lo_amp = (lo_hi - lo_lo)/2*1e3
 * HEADROOM
 * Every detector HBT over the whole run: off, waking, on and off again. The dummy
 * units of the neutralization have their emitter on their base.
-let vce = vector(37)
+let vce = vector(36)
 let vce[0] = vecmax(v(xdut.sw) - v(xdut.rail_d))
 let vce[1] = vecmax(v(xdut.ref_c) - v(xdut.vb_e))
-let vce[2] = vecmax(v(xdut.rail) - v(xdut.vb))
-let vce[3] = vecmax(v(xdut.s1_n) - v(xdut.e1))
-let vce[4] = vecmax(v(xdut.s1_p) - v(xdut.e1))
-let vce[5] = vecmax(v(xdut.s1_n) - v(xdut.b1_n))
-let vce[6] = vecmax(v(xdut.s1_p) - v(xdut.b1_p))
-let vce[7] = vecmax(v(xdut.e1) - v(xdut.t1))
-let vce[8] = vecmax(v(xdut.s2_n) - v(xdut.e2))
-let vce[9] = vecmax(v(xdut.s2_p) - v(xdut.e2))
-let vce[10] = vecmax(v(xdut.s2_n) - v(xdut.s1_n))
-let vce[11] = vecmax(v(xdut.s2_p) - v(xdut.s1_p))
-let vce[12] = vecmax(v(xdut.e2) - v(xdut.t2))
-let vce[13] = vecmax(v(xdut.s3_n) - v(xdut.e3))
-let vce[14] = vecmax(v(xdut.s3_p) - v(xdut.e3))
-let vce[15] = vecmax(v(xdut.s3_n) - v(xdut.s2_n))
-let vce[16] = vecmax(v(xdut.s3_p) - v(xdut.s2_p))
-let vce[17] = vecmax(v(xdut.e3) - v(xdut.t3))
-let vce[18] = vecmax(v(xdut.s4_n) - v(xdut.e4))
-let vce[19] = vecmax(v(xdut.s4_p) - v(xdut.e4))
-let vce[20] = vecmax(v(xdut.s4_n) - v(xdut.s3_n))
-let vce[21] = vecmax(v(xdut.s4_p) - v(xdut.s3_p))
-let vce[22] = vecmax(v(xdut.e4) - v(xdut.t4))
-let vce[23] = vecmax(v(xdut.s5_n) - v(xdut.e5))
-let vce[24] = vecmax(v(xdut.s5_p) - v(xdut.e5))
-let vce[25] = vecmax(v(xdut.s5_n) - v(xdut.s4_n))
-let vce[26] = vecmax(v(xdut.s5_p) - v(xdut.s4_p))
-let vce[27] = vecmax(v(xdut.e5) - v(xdut.t5))
-let vce[28] = vecmax(v(xdut.qa) - v(xdut.lower_e))
-let vce[29] = vecmax(v(xdut.qb) - v(xdut.lower_e))
-let vce[30] = vecmax(v(xdut.sq_a) - v(xdut.qa))
-let vce[31] = vecmax(v(xdut.sq_b) - v(xdut.qa))
-let vce[32] = vecmax(v(xdut.sq_b) - v(xdut.qb))
-let vce[33] = vecmax(v(xdut.sq_a) - v(xdut.qb))
-let vce[34] = vecmax(v(xdut.col_p) - v(det_p))
-let vce[35] = vecmax(v(xdut.col_n) - v(det_n))
-let vce[36] = vecmax(v(xdut.helper) - v(xdut.ref_c))
+let vce[2] = vecmax(v(xdut.s1_n) - v(xdut.e1))
+let vce[3] = vecmax(v(xdut.s1_p) - v(xdut.e1))
+let vce[4] = vecmax(v(xdut.s1_n) - v(xdut.b1_n))
+let vce[5] = vecmax(v(xdut.s1_p) - v(xdut.b1_p))
+let vce[6] = vecmax(v(xdut.e1) - v(xdut.t1))
+let vce[7] = vecmax(v(xdut.s2_n) - v(xdut.e2))
+let vce[8] = vecmax(v(xdut.s2_p) - v(xdut.e2))
+let vce[9] = vecmax(v(xdut.s2_n) - v(xdut.s1_n))
+let vce[10] = vecmax(v(xdut.s2_p) - v(xdut.s1_p))
+let vce[11] = vecmax(v(xdut.e2) - v(xdut.t2))
+let vce[12] = vecmax(v(xdut.s3_n) - v(xdut.e3))
+let vce[13] = vecmax(v(xdut.s3_p) - v(xdut.e3))
+let vce[14] = vecmax(v(xdut.s3_n) - v(xdut.s2_n))
+let vce[15] = vecmax(v(xdut.s3_p) - v(xdut.s2_p))
+let vce[16] = vecmax(v(xdut.e3) - v(xdut.t3))
+let vce[17] = vecmax(v(xdut.s4_n) - v(xdut.e4))
+let vce[18] = vecmax(v(xdut.s4_p) - v(xdut.e4))
+let vce[19] = vecmax(v(xdut.s4_n) - v(xdut.s3_n))
+let vce[20] = vecmax(v(xdut.s4_p) - v(xdut.s3_p))
+let vce[21] = vecmax(v(xdut.e4) - v(xdut.t4))
+let vce[22] = vecmax(v(xdut.s5_n) - v(xdut.e5))
+let vce[23] = vecmax(v(xdut.s5_p) - v(xdut.e5))
+let vce[24] = vecmax(v(xdut.s5_n) - v(xdut.s4_n))
+let vce[25] = vecmax(v(xdut.s5_p) - v(xdut.s4_p))
+let vce[26] = vecmax(v(xdut.e5) - v(xdut.t5))
+let vce[27] = vecmax(v(xdut.qa) - v(xdut.lower_e))
+let vce[28] = vecmax(v(xdut.qb) - v(xdut.lower_e))
+let vce[29] = vecmax(v(xdut.sq_a) - v(xdut.qa))
+let vce[30] = vecmax(v(xdut.sq_b) - v(xdut.qa))
+let vce[31] = vecmax(v(xdut.sq_b) - v(xdut.qb))
+let vce[32] = vecmax(v(xdut.sq_a) - v(xdut.qb))
+let vce[33] = vecmax(v(xdut.col_p) - v(det_p))
+let vce[34] = vecmax(v(xdut.col_n) - v(det_n))
+let vce[35] = vecmax(v(xdut.helper) - v(xdut.ref_c))
 let vce_max = vecmax(vce)
 
 * FIGURES

@@ -1,4 +1,4 @@
-Gimsal stability: loop gain of the beta-helper references and of the comparator's auto-zero loops
+Gimsal stability: loop gain of the beta-helper references, the detector's bias loop and the comparator's auto-zero loops
 * The loop is opened where it is high impedance: the helper base is fed its DC from
 * the collector node through 1 GH and the test signal through 1 F.
 
@@ -52,6 +52,45 @@ xrt7 t7 0 0 rppd w=4u l=1.27u b=0
 xrt8 t8 0 0 rppd w=4u l=1.27u b=0
 xrt9 t9 0 0 rppd w=4u l=1.27u b=0
 vtl tl 0 0.6
+
+* DETECTOR BIAS LOOP
+* The detector's reference as drawn in circuits/detector.sp, switched on, with its loads on vb:
+* four Nx=2 tails, the Nx=1 limiter tail and the squarer's lower pair. ib_det comes from a pMOS
+* mirror on 100 uA, as in bias_gen. The loop opens between the helper node and the follower's gate.
+vdsw dsw 0 {vdd}
+vdrail drail 0 {vdd-0.9}
+vdcol dcol 0 {vdd-1.8}
+idref dib_ref 0 100u
+xdmref dib_ref dib_ref vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xdmout dib dib_ref vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
+xdmbias dhelp 0 dib dib sg13_hv_pmos w=20u l=0.45u ng=2 ad=5p as=5p pd=25u ps=25u
+xdqdrop dhelp dhelp dref_c 0 npn13G2 Nx=1
+xdqbias dref_c dvb dvb_e 0 npn13G2 Nx=1
+xdmhelp dsw dgate dvb 0 sg13_hv_nmos w=40u l=0.45u ng=4 ad=10p as=10p pd=50u ps=50u
+xdmclamp dhelp dhelp drail 0 sg13_hv_nmos w=10u l=0.45u ng=1 ad=3p as=3p pd=11u ps=11u
+xdrvb dvb 0 0 rppd w=1u l=77.1u b=0
+xdrref dvb_e dref_m 0 rsil w=0.5u l=253.6u b=0
+xdrref2 dref_m 0 0 rppd w=1u l=5.53u b=0
+xdcvb dvb 0 cap_cmim w=7u l=7u
+lbrkd dhelp dgate 1g
+cinjd injd dgate 1
+vinjd injd 0 dc 0 ac 1
+xdq1t dcol dvb dt1 0 npn13G2 Nx=2
+xdr1t dt1 0 0 rppd w=4u l=2.89u b=0
+xdq2t dcol dvb dt2 0 npn13G2 Nx=2
+xdr2t dt2 0 0 rppd w=4u l=2.89u b=0
+xdq3t dcol dvb dt3 0 npn13G2 Nx=2
+xdr3t dt3 0 0 rppd w=4u l=2.89u b=0
+xdq4t dcol dvb dt4 0 npn13G2 Nx=2
+xdr4t dt4 0 0 rppd w=4u l=2.89u b=0
+xdq5t dcol dvb dt5 0 npn13G2 Nx=1
+xdr5t dt5 0 0 rppd w=4u l=5.89u b=0
+xdrx_p dvb dx_p 0 rppd w=1u l=7.5u b=0
+xdrx_n dvb dx_n 0 rppd w=1u l=7.5u b=0
+xdqla dcol dx_p dlower_e 0 npn13G2 Nx=1
+xdqlb dcol dx_n dlower_e 0 npn13G2 Nx=1
+xdrlt dlower_e 0 0 rppd w=1u l=4.37u b=0
+xdcle dlower_e 0 cap_cmim w=7u l=7u
 
 * COMPARATOR AUTO-ZERO LOOPS
 * comparator supply and phases
@@ -118,6 +157,13 @@ let pm1 = 180 + p1
 let pm2 = 180 + p2
 let dc1 = db1[0]
 let dc2 = db2[0]
+let lgd = -v(dhelp)/v(dgate)
+let dbd = db(lgd)
+let phd = 180/pi*cph(lgd)
+meas ac fud when dbd=0 fall=1
+meas ac pd find phd at=fud
+let pmd = 180 + pd
+let dcd = dbd[0]
 * comparator loops, one half, each stage opened at its gate
 let cz_loop1 = -(v(cz_f1_p1) - v(cz_f1_n1))/(v(cz_g1_p1) - v(cz_g1_n1))
 let cz_loop2 = -(v(cz_f2_p2) - v(cz_f2_n2))/(v(cz_g2_p2) - v(cz_g2_n2))
@@ -138,12 +184,14 @@ while cz_n le 3
   end
   let cz_n = cz_n + 1
 end
-compose pm_all values $&pm1 $&pm2 $&cz_worst
+compose pm_all values $&pm1 $&pm2 $&pmd $&cz_worst
 let pm = vecmin(pm_all)
 echo "reference_loop_gain_db = $&dc1"
 echo "reference_phase_margin_deg = $&pm1"
 echo "tail_loop_gain_db = $&dc2"
 echo "tail_phase_margin_deg = $&pm2"
+echo "detector_loop_gain_db = $&dcd"
+echo "detector_phase_margin_deg = $&pmd"
 echo "comparator_phase_margin_deg = $&cz_worst"
 echo "phase_margin_deg = $&pm"
 .endc

@@ -12,7 +12,7 @@ xmi1p enable_hv enable_bar vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=2p as=2p pd
 xmi1n enable_hv enable_bar gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=1p as=1p pd=5u ps=5u
 xmi2p supply_off enable_hv vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2 ad=5p as=5p pd=25u ps=25u
 * Weak on purpose: the supply switch turns on over a few ns, so the tail bias, which the
-* helper draws from the rail, keeps up with the rail and no tail sees the whole rail.
+* clamp holds near the rail, keeps up with the rail and no tail sees the whole rail.
 xmi2n supply_off enable_hv gnd gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1p as=1p pd=5u ps=5u
 
 * SUPPLY
@@ -29,12 +29,21 @@ xcrail rail gnd cap_cmim w=50u l=50u
 * makes the preamplifier tails rise with temperature, so that gm, and the gain, move less
 * over the corners. The helper feeds the tail bases, which would take a quarter of ib_det
 * at slow_hot.
-xmbias helper enable_bar ib_det vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=2p as=2p pd=9u ps=9u
-* The diode in the reference collector keeps that device at Vce = Vbe, including the
-* wake-up, when the reference is still off and the helper's base sits a Vbe above the rail.
+* The bias switch sits in its own well on ib_det, so that its junctions do not couple supply
+* ripple into the helper. It is wide, so that ib_det keeps its headroom at slow_hot.
+xmbias helper enable_bar ib_det ib_det sg13_hv_pmos w=20u l=0.45u ng=2 ad=5p as=5p pd=25u ps=25u
+* The diode in the reference collector holds that device near one gate voltage of the
+* helper, about 1 V.
 xqdrop helper helper ref_c gnd npn13G2 Nx=1
 xqbias ref_c vb vb_e gnd npn13G2 Nx=1
-xqhelp rail helper vb gnd npn13G2 Nx=1
+* The helper is an nMOS follower with its drain on sw, so vb can lead the rail at wake-up.
+* An HBT helper with its collector on the rail tied vb to the rail, and every tail, pair and
+* follower turned on together near a rail of 0.6 V, where the whole-circuit transient stopped
+* at slow_hot with NaN in a follower's thermal node. The clamp keeps the helper within a
+* threshold of the rail while the rail comes up, so that the reference collector stays under
+* 1.5 V and vb does not overshoot once the tails start to draw.
+xmhelp sw helper vb gnd sg13_hv_nmos w=40u l=0.45u ng=4 ad=10p as=10p pd=50u ps=50u
+xmclamp helper helper rail gnd sg13_hv_nmos w=10u l=0.45u ng=1 ad=3p as=3p pd=11u ps=11u
 xrvb vb gnd gnd rppd w=1u l=77.1u b=0   ; 20 kohm, keeps the helper on
 xrref vb_e ref_m gnd rsil w=0.5u l=253.6u b=0   ; 3.5 kohm
 xrref2 ref_m gnd gnd rppd w=1u l=5.53u b=0   ; 1.5 kohm

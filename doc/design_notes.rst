@@ -55,11 +55,19 @@ Top level and benches
   3. The helper's collector one diode below sw, so vb leads the rail: no stop at slow_hot in
      4 of 4 edge times, but the helper reaches 1.85 V collector-emitter at fast_cold during
      the wake-up, when sw jumps to 3.5 V while vb lags. Taken back out.
+  4. The helper as an hv nMOS follower with its drain on sw, so vb leads the rail, and an
+     hv nMOS diode from the helper node to the rail, so that node stays within a threshold of
+     the rail while it ramps. The busy state completes at slow_hot for 8 of 8 enable times
+     from 577 to 584 ns, and at fast_cold the largest detector Vce is 1.44 V. Kept.
 
-  The reference collector diode of the present detector (in place of the 6 kohm and its
-  cascode) lets slow_cold through in every edge time tried. At slow_hot three of four edge
-  times still stop. A collector supply for the helper that leads the rail but is held below
-  the helper's base by a fixed drop is the next step.
+  Without the clamp the helper node ran to 3.15 V while sw was still low, and the reference
+  device reached 2.56 V collector-emitter at slow_hot (1.57 V with the clamp to sw, 1.09 V
+  with it to the rail). The helper node now sits one gate voltage above vb, about 1.07 V,
+  instead of one Vbe, so the bias switch is 20 um wide to give ib_det its headroom back. The
+  follower's drain capacitance carries vcc ripple onto the helper node: at fast_cold the
+  ripple at the detector output rose from 498 to 1106 uV, and 822 uV with the bias switch in
+  its own well on ib_det. The wake-up takes 1.3 to 3.2 ns longer (up to 9.0 ns at typical).
+  Ripple at the clock rate reaches both levels of a comparison at the same phase.
 - **Bias generator stuck at zero current.** The first mirror's cascode takes its gate from
   vb_gm, which the PMOS mirror it feeds sets, so zero current is a second stable state. A 2 ns
   supply ramp at typical left the whole circuit at 4 mW instead of 38 mW. An hv nMOS start-up
