@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup sim signoff logic measure cosim layout plots crossings test clean
+.PHONY: all setup sim signoff logic measure flow cosim layout plots crossings test clean
 
 all: cosim layout
 
@@ -35,9 +35,14 @@ doc/mixer_core_layout.png: $(BUILD)/layout/mixer_core.gds layout/plot_layout.py
 logic:
 	tclsh tests/logic/run.tcl $(BUILD)/logic
 
-# known-signal tests of the benches' own measurements
+# known-signal tests of the benches' own measurements and of the flow's figures
 measure:
 	tclsh tests/measure/run.tcl
+	tclsh tests/flow/run.tcl
+
+# the logic through the stock OpenROAD flow
+flow:
+	tclsh flow/run.tcl $(BUILD)/flow
 
 # each block's shortest bench at the corners that sign-off does not run, outside CI
 CROSSING_BENCHES := detector comparator trim_dac powerup conversion
