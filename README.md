@@ -24,7 +24,7 @@ null the LO feedthrough. The upper sideband at 41 GHz is the wanted output.
 | comparator | circuits/comparator.sp | two auto-zeroed capacitive-sampling halves used in turn, StrongARM latches, 1.2 V; phases from the logic |
 | gimsal | circuits/gimsal.sp | top with kit MIM coupling capacitors and estimated wire loads between blocks |
 | lo_balun, rf_balun | circuits/lo_balun.sp, circuits/rf_balun.sp | lumped coupled inductors with Q = 15, off the drawn core |
-| cal_ctrl | rtl/cal_ctrl.sv | bracketing search, three codes a halving, full and bracket modes, code load port, comparator phases from both clock edges |
+| cal_ctrl | rtl/cal_ctrl.sv, flow/ | bracketing search, three codes a halving, full and bracket modes, code load port, comparator phases from both clock edges; placed and routed by the stock OpenROAD flow at 100 MHz |
 
 ## Results
 
@@ -88,10 +88,10 @@ machine allows; it is listed in signoff/pending.
 ## Use
 
 The project needs `signoff`, the sign-off command of this machine image, besides ngspice 45
-with its XSPICE shim for Icarus, Icarus Verilog 13, Magic, KLayout, Tcl and the ihp-sg13g2 kit
-under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF
-OPEN means that everything that failed is on the pending list (signoff/pending), which every
-run prints.
+with its XSPICE shim for Icarus, Icarus Verilog 13, Magic, KLayout, Tcl, the ihp-sg13g2 kit
+under $PDK_ROOT, and the OpenROAD flow with Yosys under $FLOW_HOME. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed
+is on the pending list (signoff/pending), which every run prints.
 
     bash .ci/setup
     make test
@@ -99,5 +99,6 @@ run prints.
 `make test` runs the logic testbench in Icarus, the measurement tests, and then `signoff run`
 on every configuration in signoff/ (the whole circuit in signoff/gimsal.toml and the drawn
 core alone in signoff/mixer_core.toml). While designing, `make sim BENCH=conversion
-CORNER=typical` runs one bench at one corner, and `make crossings` runs each block's shortest
-bench at the corners that sign-off does not run.
+CORNER=typical` runs one bench at one corner, `make flow` takes cal_ctrl through the stock
+OpenROAD flow (flow/run.tcl, about 3 CPU minutes), and `make crossings` runs each block's
+shortest bench at the corners that sign-off does not run (doc/corners.rst).
