@@ -248,3 +248,10 @@ Search logic
   the centre, the logic took the lower probe, although a response that is not convex there
   calls for the centre to stay. The upper decision now selects between the centre and the
   upper probe when the lower one has won.
+- **The stock reader refused the RTL.** The flow's Verilog reader stops at the first
+  ``function automatic``. The flow reads it through slang (SYNTH_HDL_FRONTEND).
+- **Phase gates are not timed.** OpenSTA infers no clock-gating check on the gates that make
+  the comparator's phases, so the half period that each enable has before its gate opens is
+  not checked by the flow. On the routed design at the slow corner, lat_a falls about 0.35 ns
+  after the rising edge and its enable changes about 0.8 ns after it, so no phase glitches.
+  Both corners of the flow's timing read its one parasitics file.

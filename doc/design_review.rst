@@ -101,6 +101,63 @@ The revised plan had a second reading of the same kind after the first circuit w
      - startup gets minutes = 30
      - CI run time in the README
 
+The first transistor circuit was then reviewed from its own runs at typical and slow_hot and
+a sign-off run of a clean clone. Each finding, its fix and the run that now covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - The whole circuit found no operating point at fast_cold, at slow_cold with ripple and in
+       every trim sample, with NaN in the VBIC temperature limiter
+     - serious
+     - Every whole-circuit bench powers up from zero charge with the LO off; no operating
+       point is asked for
+     - every whole-circuit bench; powerup bench (bias_startup row) at every corner
+   * - Detector step of 53 uV a code at typical and 3.8 uV at slow_hot
+     - serious
+     - Tuned preamplifier with its pairs near 1 mA a side, a limiter before the squarer
+     - detector bench, detector_step and detector_monotonic rows at every corner
+   * - 16 of 36 detector HBTs at 1.9 to 3.2 V collector-emitter, and the bias bench read only
+       the core and bias_gen
+     - serious
+     - Detector on a rail one Vbe below vcc with every pair at Vce = Vbe; the bias bench reads
+       every HBT from the flat listing, converting and busy
+     - bias bench (hbt_vce row); the detector bench's vce_max over off, waking and on
+   * - The IF started at phase 0 left a decaying offset behind its coupling, which set the
+       trimmed figure and a -43 dBc spur
+     - serious
+     - Every IF drive starts at the phase of its steady state, 40 ns or more before its window
+     - trim, ripple and selfcal benches; known-signal tests of the tone scripts
+   * - DAC settled to half an LSB in 14.8 ns and was 5.7 LSB off 5 ns after a step
+     - serious
+     - Binary hv nMOS sinks with hv switches, 48 MOSFETs and 4 HBTs, and a start-up boost
+     - trim_dac bench, dac_settle and dac_residual rows at every corner
+   * - One step of the whole circuit cost 9.2 to 11.7 ms
+     - serious
+     - Comparator phases from the logic, a smaller DAC, only the wrapper buffers that real
+       edges need
+     - step_cost bench and the README; 5.1 ms on a loaded machine, still over 4 ms and listed
+   * - bias_gen had a self-biased loop with zero current as a stable state
+     - serious
+     - Start-up device that turns off once vb_gm rises
+     - powerup bench, worst of a 10 ns ramp, a 100 us ramp and a late iref
+   * - The detector, comparator and DAC benches were in no row, and the stability figure left
+       out the comparator's loops
+     - moderate
+     - Rows for the detector step and slope, the comparator's decisions and the DAC's
+       settling; the stability bench opens every loop, the detector's bias loop included
+     - detector, comparator, trim_dac and stability benches in every sign-off run
+   * - Only mixer_core carried wire loads
+     - moderate
+     - Estimated loads on every net between blocks in circuits/gimsal.sp; the core is now
+       extracted from its layout. The detector's own 40 GHz nodes have none yet
+     - every whole-circuit bench; the detector's loads are listed in signoff/pending
+
 Cases from a second reading of the plan:
 
 .. list-table::
