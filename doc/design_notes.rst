@@ -253,6 +253,6 @@ Search logic
 - **Phase gates are not timed.** OpenSTA infers no clock-gating check on the gates that make
   the comparator's phases, so the half period that each enable has before its gate opens is
   not checked by the flow. In the routed design of the flow run at 2626fe5, at the slow
-  corner, lat_a falls about 0.35 ns
-  after the rising edge and its enable changes about 0.8 ns after it, so no phase glitches.
+  corner, lat_a falls about 0.35 ns after the rising edge and its enable changes about
+  0.8 ns after it, so no phase glitches.
   Both corners of the flow's timing read its one parasitics file.
