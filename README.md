@@ -28,35 +28,39 @@ null the LO feedthrough. The upper sideband at 41 GHz is the wanted output.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gimsal.toml` on a clean clone of this
-landing's sources before its last fixes (2026-12-23), with the mixer core extracted from its
-layout (C only) and every other block as transistor schematic. Where a row gives one figure, it
-is the worst over the corners and samples that the row names. Nothing comes from a model yet.
+Every figure below comes from `signoff run signoff/gimsal.toml` in a run of .ci/run on a clean
+clone of commit 2626fe5 (2026-12-23), with the mixer core extracted from its layout (C only)
+and every other block as transistor schematic. Where a row gives one figure, it is the worst
+over the corners and samples that the row names. Nothing comes from the model yet.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Conversion gain | >= -6 dB | -3.92 dB (from -3.92 to -0.28) | worst at slow_hot |
+| Conversion gain | >= -6 dB | -3.91 dB (from -3.91 to -0.27) | worst at slow_hot |
 | DC power from vcc | <= 40 mW | 38.91 mW | typical |
-| LO suppression after trim, 5 samples a corner | >= 40 dB | 17 of 20 samples 40.9 to 72.0 dB; 3 samples 16.9 to 22.3 dB | not met, see signoff/pending |
-| LO suppression before trim | reported | 30.1 to 50.9 dB | 20 samples |
-| Supply spurs | <= -40 dBc | -40.6 dBc (from -68.2) | worst at fast_cold |
+| LO suppression after trim, 5 samples a corner | >= 40 dB | 41.27 dB (20 samples from 41.27 to 69.83) | slow_cold sample 5 |
+| LO suppression before trim | reported | 30.13 to 52.43 dB | 20 samples |
+| Supply spurs | <= -40 dBc | -59.86 dBc (to -72.02) | worst at slow_hot |
 | Largest HBT Vce, converting and busy | <= 1.5 V | 1.470 V | fast_cold |
 | Quad forward Vbc | <= 0.3 V | 0.289 V | slow_cold |
 | Bracket calibration cycles | <= 16 | 11 | typical |
 | Bracket calibration code error | <= 1 | 0 | typical |
-| Selfcal LO suppression | >= 40 dB | 57.9 dB (typical), 59.8 dB (fast_cold) | no value at slow_cold and slow_hot |
-| Startup LO suppression, full search | >= 40 dB | 65.2 dB | typical |
-| Bias start-up | <= 1000 ns | 17.8 ns (from 12.6) | worst at slow_hot |
-| Least phase margin | >= 45 deg | 63.0 deg | fast_cold |
+| Selfcal LO suppression (function) | >= 40 dB | 51.63 dB (to 60.25) | worst at slow_hot |
+| Startup LO suppression, full search | >= 40 dB | 67.36 dB (final code -22, 17 cycles) | typical |
+| Bias start-up | <= 1000 ns | 27.1 ns (from 12.8) | worst at slow_hot |
+| Least phase margin | >= 45 deg | 62.96 deg | fast_cold |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | Icarus |
-| Detector step per code | >= 1000 uV | 1369 uV (to 30246) | worst at slow_hot |
-| Detector least slope | >= 0 | 0.113 V/V | fast_cold |
-| DAC settling to half an LSB, residual at 5 ns | <= 5 ns, <= 0.33 % | 1.25 ns, 0.24 % | slow_hot, typical |
-| Trim drift, calibrated cold and measured hot and the reverse | >= 40 dB | 46.7 dB | slow_cold, 2 samples |
+| Logic setup and hold slack, route violations | >= 0, >= 0, 0 | 0.583 ns, 0.108 ns, 0 | OpenROAD, slow and fast |
+| Detector step per code | >= 1000 uV | 1343 uV (to 30210) | worst at slow_hot |
+| Detector least slope | >= 0 | 0.071 V/V | fast_cold |
+| Comparator wrong decisions | 0 | 0 | every corner |
+| DAC settling to half an LSB, residual at 5 ns | <= 5 ns, <= 0.33 % | 2.15 ns, 0.155 % | slow_cold, slow_hot |
+| Trim drift, calibrated cold and measured hot and the reverse | >= 40 dB | 45.08 dB | slow_cold, 2 samples |
 
 The drawn core alone (`signoff run signoff/mixer_core.toml`) passes DRC, LVS and its own row:
 the LO feedthrough of the layout without mismatch is 15.5 to 22.4 uV as an input offset against
-107 uV. The model, the logic's flow and the datasheet are not built yet.
+107 uV. The model's rows and the datasheet are not built yet, and the detector misses
+its step at the crossing passives_fast (doc/corners.rst); signoff/pending lists every open
+item.
 
 ## How the benches run
 
@@ -78,12 +82,17 @@ signoff/gimsal.toml; the other blocks are transistor schematics with estimated w
 ## Simulation cost
 
 One step of the whole circuit with the LO on, the detector on and the comparator clocked costs
-4.17 ms of CPU at typical (benches/step_cost.sp: 35215 steps in 146.7 s over a 10 ns slice,
-with the first comparator; the present one adds about 0.2 ms). ngspice holds trtol at 1 where
-XSPICE devices run, so selfcal took 405951 steps and 33 CPU minutes at typical, and startup
-about 55. The sign-off run above took about 225 CPU minutes, sampled from the processes of the
-run, and 85 minutes of wall time on 8 cores, which is over the 180 CPU minutes that a 2-core
-machine allows; it is listed in signoff/pending.
+5.1 ms of CPU at typical (benches/step_cost.sp: 26041 steps in 132 s over a 10 ns slice,
+measured while seven other simulations ran on the machine), against the 4 ms that the plan
+allows. Device evaluation takes three quarters of a step. ngspice drops trtol to 1 where XSPICE
+devices run; selfcal and startup set xtrtol to keep the default. The trim benches' trimmed
+windows run at trtol 1 (see the design notes).
+
+The sign-off run above took about 241 CPU minutes, sampled from the processes of the run, and
+44 minutes of wall time on 8 cores. Per bench, summed over its runs: selfcal 96, trim 63,
+startup 29, trim_drift 15, detector 13, ripple 9, powerup 8, bias 6, and conversion,
+comparator and trim_dac 4 each. That is over the 180 CPU minutes that a 2-core machine allows,
+and it is listed in signoff/pending.
 
 ## Use
 
