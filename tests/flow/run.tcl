@@ -4,18 +4,7 @@ set root [file dirname [file dirname [file normalize [file dirname [info script]
 set script [file join $root flow run.tcl]
 set cases [file join $root tests cases flow]
 set fixtures [file join $root tests fixtures flow]
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 # Runs the figure step of the flow script on three case files; returns its exit status and stdout.
 proc figures {slow fast route} {

@@ -4,18 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set cases tests/cases
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 # Runs a command; returns its exit status and output.
 proc run {args} {
