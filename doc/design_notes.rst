@@ -67,7 +67,9 @@ Top level and benches
   follower's drain capacitance carries vcc ripple onto the helper node: at fast_cold the
   ripple at the detector output rose from 498 to 1106 uV, and 822 uV with the bias switch in
   its own well on ib_det. The wake-up takes 1.3 to 3.2 ns longer (up to 9.0 ns at typical).
-  Ripple at the clock rate reaches both levels of a comparison at the same phase.
+  Ripple at the clock rate reaches both levels of a comparison at the same phase. In the
+  sign-off run of 2626fe5 the busy state of the bias bench completed at every corner, and
+  selfcal gave 51.6 to 60.3 dB at every corner.
 - **Bias generator stuck at zero current.** The first mirror's cascode takes its gate from
   vb_gm, which the PMOS mirror it feeds sets, so zero current is a second stable state. A 2 ns
   supply ramp at typical left the whole circuit at 4 mW instead of 38 mW. An hv nMOS start-up
