@@ -141,7 +141,7 @@ a sign-off run of a clean clone. Each finding, its fix and the run that now cove
      - serious
      - Comparator phases from the logic, a smaller DAC, only the wrapper buffers that real
        edges need
-     - step_cost bench and the README; 5.1 ms on a loaded machine, still over 4 ms and listed
+     - step_cost bench and the README; 4.53 ms, still over 4 ms and listed
    * - bias_gen had a self-biased loop with zero current as a stable state
      - serious
      - Start-up device that turns off once vb_gm rises

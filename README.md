@@ -83,9 +83,9 @@ signoff/gimsal.toml; the other blocks are transistor schematics with estimated w
 ## Simulation cost
 
 One step of the whole circuit with the LO on, the detector on and the comparator clocked costs
-5.1 ms of CPU at typical (benches/step_cost.sp: 26041 steps in 132 s over a 10 ns slice,
-measured while other simulations ran on the same machine), against the 4 ms of the simulation
-budget in the architecture notes. In a run of the trim bench, device evaluation took three
+4.53 ms of CPU at typical (benches/step_cost.sp on commit 3f03934: 25568 steps in 115.7 s over
+a 10 ns slice, on an otherwise idle machine), against the 4 ms of the simulation budget in the
+architecture notes. In a run of the trim bench, device evaluation took three
 quarters of the CPU time and the matrix factoring and solves most of the rest. ngspice drops
 trtol to 1 where XSPICE devices run; selfcal and startup set xtrtol to keep the default. The
 trim benches' trimmed windows run at trtol 1 (see the design notes).
