@@ -134,8 +134,13 @@ Findings
 
 - The detector moves only 603 uV a code at passives_fast, where the resistors and MIM
   capacitors are low and the HBTs slow, so the step spans 603 to 53905 uV over the passives.
-  This has not been analysed yet. The tuned loads, whose capacitors and resistors both fall
-  at this crossing, are the first suspect. It stands in signoff/pending.
+  Moving one of them at a time from typical (detector bench, same detector, not part of
+  `make crossings`) gives 8383 uV with the capacitors at bcs, 2841 uV with the resistors at
+  bcs and 1669 uV with the HBTs at wcs, against 8141 uV at typical. The tuning of the loads is
+  therefore not the cause. The gain follows the rppd load resistors, while the tail current is
+  set mostly by an rsil resistor, and the HBTs' speed. A tail reference of the loads' own
+  resistor type would hold gm times the load against the resistor corner. It stands in
+  signoff/pending.
 - At passives_slow the detector takes 14.0 ns to wake, longer than at any sign-off corner
   (at most 9.0 ns).
 - The DC power at 3.6 V (42.3 mW at slow_cold_high, 42.4 mW at fast_cold in sign-off) is
