@@ -137,10 +137,11 @@ Findings
   Moving one of them at a time from typical (detector bench, same detector, not part of
   `make crossings`) gives 8383 uV with the capacitors at bcs, 2841 uV with the resistors at
   bcs and 1669 uV with the HBTs at wcs, against 8141 uV at typical. The tuning of the loads is
-  therefore not the cause. The gain follows the rppd load resistors, while the tail current is
-  set mostly by an rsil resistor, and the HBTs' speed. A tail reference of the loads' own
-  resistor type would hold gm times the load against the resistor corner. It stands in
-  signoff/pending.
+  therefore not the cause. The gain follows the rppd load resistors and the HBTs' speed. The
+  tail currents are ib_det, which the bench reference sets, times a ratio of resistors, so
+  they do not move with the resistor corner while the loads do. A tail current set by a
+  voltage across a resistor of the loads' type would hold gm times the load against that
+  corner. It stands in signoff/pending.
 - At passives_slow the detector takes 14.0 ns to wake, longer than at any sign-off corner
   (at most 9.0 ns).
 - The DC power at 3.6 V (42.3 mW at slow_cold_high, 42.4 mW at fast_cold in sign-off) is
