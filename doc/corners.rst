@@ -134,8 +134,8 @@ Findings
 
 - The detector moves only 603 uV a code at passives_fast, where the resistors and MIM
   capacitors are low and the HBTs slow, so the step spans 603 to 53905 uV over the passives.
-  Moving one of them at a time from typical (detector bench, same detector, not part of
-  `make crossings`) gives 8383 uV with the capacitors at bcs, 2841 uV with the resistors at
+  Moving one of them at a time from typical (detector bench at 3f03934, the same detector,
+  not part of `make crossings`) gives 8383 uV with the capacitors at bcs, 2841 uV with the resistors at
   bcs and 1669 uV with the HBTs at wcs, against 8141 uV at typical. The tuning of the loads is
   therefore not the cause. The gain follows the rppd load resistors and the HBTs' speed. The
   tail currents are ib_det, which the bench reference sets, times a ratio of resistors, so

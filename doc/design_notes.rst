@@ -29,12 +29,13 @@ Top level and benches
   minutes at typical, which is why it and startup have 45 and 60 minutes.
 - **Trimmed window against the step control.** The trim bench ran at trtol 20 to save steps.
   In the sign-off run of 571d474, three of its twenty samples gave 22.3, 20.7 and 16.9 dB,
-  worse than their untrimmed figure. Rerun with the same code and the IF on, typical sample 2
-  showed 11.6 mV of 40 GHz at 613 ns that decayed with about 2 ns to 0.28 mV at 621 ns, while
+  worse than their untrimmed figure. Rerun by hand from that run's netlists with the same code
+  and the IF on, typical sample 2 showed 11.6 mV of 40 GHz at 613 ns that decayed with about
+  2 ns to 0.28 mV at 621 ns, while
   trtol 7 and trtol 1 gave 194 to 164 uV over the same windows and agreed within 10 uV (slow_hot
   sample 4: 176 to 158 uV). The sidebands agreed within 0.01 dB. The decaying tone is an error
   of the loose step control, left where the LO starts under a running IF. The default trtol
-  was not enough either: with the present detector, slow_hot sample 1 gave 19.5 dB at trtol 7,
+  was not enough either: in a trim run at e2e2bb1, slow_hot sample 1 gave 19.5 dB at trtol 7,
   with 12.5 mV at 613 ns decaying to 0.13 mV at 621 ns, while trtol 1 gave a flat 101 to
   109 uV (53.3 dB). An LO started with a 2 ns raised-cosine envelope gave the same error as
   the abrupt start, so the start's edge is not what excites it. The trimmed windows of the
@@ -48,7 +49,8 @@ Top level and benches
   both followers then turn on together as the rail passes 0.6 to 0.9 V, the emitters of
   stages 2 and 3 drop 0.5 V in 0.15 ns, and the thermal node of the follower that moves first
   goes NaN (xqfn, xqfp or bias_gen's xqgf, depending on the run). No node leaves the rails.
-  Attempts, each in the bias bench's busy state with the enable edge moved over 577 to 584 ns:
+  Attempts, each in the bias bench's busy state on the detector of e2e2bb1 and its variants,
+  with the enable edge moved over 577 to 584 ns:
 
   1. A supply switch four times slower: still stops at the same rail voltage.
   2. ib_det sent to ground while off, so the enable step draws less: still stops.
@@ -207,7 +209,7 @@ Trim DAC
   nMOS diode senses any shortfall of its current, and a 14 times wider nMOS follower returns it
   from vcc. Both sit at zero Vgs once the mirror balances, so the LSB and the static current
   do not move. With 3.75 pF on nbias the DAC is within 0.1 LSB 11 to 49 ns after the ramp
-  (trim_dac bench, powerup_settle_ns, every corner).
+  (trim_dac bench at ad2d09a, powerup_settle_ns, every corner).
 - **Follower boost overshot.** A follower driven straight from the reference node overshot by
   2 to 4 LSB, and its power-up time swung from 12 to 157 ns with small changes of size. Sensing
   the shortfall and mirroring it keeps the gate within one Vgs of nbias.
