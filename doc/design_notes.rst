@@ -42,6 +42,17 @@ Top level and benches
   trim and trim_drift benches now run at trtol 1. Their leakage maps, with the IF at common
   mode, stay at the default: the untrimmed figures of the 20 samples agreed within 0.15 dB
   between the sign-off run at trtol 20 and a run at trtol 7.
+- **Step cost of a dead logic.** The step_cost bench ran the power-up, reset and then the
+  slice, and the reset reloaded the logic's co-simulation with no ports (ngspice warned of
+  12/0 inputs), so the slice ran with the comparator unclocked. The bench now stops at the
+  slice and resumes, and takes the slice as the difference of the two reports.
+- **Power-up stops with NaN elsewhere.** With the detector of e2e2bb1 and the DAC before
+  ad2d09a, selfcal at slow_cold stopped at 31.6 ns of its power-up, while a comparator latch
+  resolved and the detector was off, and one slow_hot trim sample stopped at 18 ns. Both
+  moved with small changes (a tmax of 0.9 ns passed, 1.0 ns did not) and named whichever HBT
+  saw NaN first. Both run through with the present circuit in the sign-off run of 2626fe5.
+  The Newton step that makes the NaN is not found; ngspice's limiter clears a NaN only the
+  first time it is met in a run.
 - **Detector wake-up at the slow corners.** The transient stops about 3.6 ns after the
   detector's enable edge, with a time step of 1e-21 s, once the VBIC thermal limiter has
   received NaN. The helper's collector is on the rail, so vb follows the rail until the
