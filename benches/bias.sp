@@ -49,6 +49,10 @@ tran 2p 604n 603n 1.0137n uic
 source $measure/window.ngs
 linearize
 write state_convert.raw
+let power = -mean(i(vcc)*v(vcc))*1e3
+let power_dig = -mean(i(vdig)*v(vdig))*1e3
+set power_convert = "$&power"
+set power_dig_convert = "$&power_dig"
 
 * BUSY
 alterparam if_on = 0
@@ -58,5 +62,14 @@ tran 2p 604n 603n 1.0137n uic
 source $measure/window.ngs
 linearize
 write state_busy.raw
+let power = -mean(i(vcc)*v(vcc))*1e3
+let power_dig = -mean(i(vdig)*v(vdig))*1e3
+
+* POWER
+* from vcc and from vdig, the comparator unclocked in both states
+echo "power_convert_mw = $power_convert"
+echo "power_busy_mw = $&power"
+echo "power_vdig_convert_mw = $power_dig_convert"
+echo "power_vdig_busy_mw = $&power_dig"
 .endc
 .end

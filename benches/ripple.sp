@@ -47,6 +47,7 @@ source $measure/window.ngs
 
 * a 10 ns window holds whole periods of the ripple and of every product
 linearize v(rf_out)
+wrdata ripple_rf_out.txt v(rf_out)
 let tone_in = v(rf_out)
 set spur_ref = 41e9
 set spur_freqs = ( 40.9e9 41.1e9 39.9e9 40.1e9 38.9e9 39.1e9 )

@@ -70,16 +70,13 @@ let cycles = floor((t_done - t_busy)/10e-9 + 0.5)
 
 * FINAL CODE
 let t_final = t_done + 1e-9
-let code_final = 0
-foreach bit 0 1 2 3 4 5
-  meas tran level find v(c$bit) at=$&t_final
-  let code_final = code_final + (level gt half)*2^$bit
-end
-let code_final = code_final - 64*(code_final ge 32)
+set code_half = "$&half"
+set code_time = "$&t_final"
+source $measure/code_at.ngs
+set code_final = $code_read
 
 * linearize opens a new plot, so the figures so far go to variables
 set cycles = "$&cycles"
-set code_final = "$&code_final"
 
 * TRIMMED WINDOW
 * 796 to 797 ns, 10 ns after the IF starts

@@ -76,5 +76,7 @@ echo "leak_per_code_uv = $&lsb_uv"
 echo "quad_floor_db = $&floor_db"
 echo "untrimmed_db = $&untrim"
 echo "lo_suppression_db = $&supp"
+echo "leakage line, volts: l0 $l0_re $l0_im s $s_re $s_im"
+echo "trimmed window, volts: usb $usb_amp lo $lo_amp"
 .endc
 .end

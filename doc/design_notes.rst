@@ -101,6 +101,36 @@ Top level and benches
   by their collector node in ngspice's flat listing (``benches/measure/collector_probes.tcl``),
   and the bias bench reads every HBT of the listing (``benches/measure/hbt_headroom.tcl``).
 
+Simulation cost
+---------------
+
+- **Where a step goes.** With 100 devices of one kind on a 40 GHz drive at typical, one
+  Newton iteration costs about 4.5 us for a PSP MOSFET, 3.4 us for a VBIC HBT and 1.2 us for
+  an r3_cmc resistor of the kit. An idle MOSFET costs as much as a switching one, and
+  ngspice's bypass option does not skip the compact models. The whole circuit holds 163
+  MOSFETs (the logic cells of the wrapper and the comparator's output latch included), 94 HBTs
+  and 84 kit resistors, and takes 3.4 iterations a step, so the MOSFETs carry about 60 % of its
+  4.5 ms a step. The comparator with its phase inverters and output latch has 90 of them, and
+  the DAC 45.
+- **Looser tolerance.** At reltol 1e-3 the step_cost slice took 10279 steps against 25568,
+  at the same cost a step, but the trim bench's map lost the leakage: typical sample 1 read
+  107 dB untrimmed against 46.4 dB, and 22.5 dB trimmed. reltol stays at 1e-4.
+- **Trim map and window in one run.** One run held the IF at common mode for the map, then
+  at a stop set the best code and started the IF at its steady-state phase. It showed a
+  40 GHz term of 1.19 mV 4 ns after the IF start that decayed with about 1.7 ns, the same at
+  trtol 7 and 1 (typical sample 1, slow_hot sample 1, slow_cold sample 5). The window then
+  needs about 10 ns after the IF starts, and the single run is no shorter than the two, so
+  the trim bench keeps its two runs.
+- **Trimmed window earlier.** A window 3 ns after the LO starts instead of 5 ns gave 0.15 to
+  0.6 dB more suppression on the same three samples (51.10 against 50.52 dB at typical sample
+  1), because the LO's bias has not settled. The window stays 5 ns after the LO starts.
+- **Gear integration in the trimmed window.** At the default trtol with method gear, the
+  three windows gave 42.0, 55.4 and 54.8 dB against 41.4, 53.3 and 51.1 dB with trapezoidal
+  steps at trtol 1. Not used.
+- **Selfcal's map before the search.** The map codes 6 and -2 held the LO on for 20 ns before
+  the search started. The search's first halving presents codes 2 and 10 at fixed cycles, so
+  the map now reads those, and the run simulates 122 ns of LO instead of 142 ns.
+
 Bias generator
 --------------
 
@@ -271,3 +301,20 @@ Search logic
   corner, lat_a falls about 0.35 ns after the rising edge and its enable changes about
   0.8 ns after it, so no phase glitches.
   Both corners of the flow's timing read its one parasitics file.
+
+Model
+-----
+
+- **A full search cannot reach code -32.** From reset the centre moves at most 16 + 8 + 4 + 2
+  + 1 = 31 codes, so nulls at -31.75 and below end on -31, while nulls above reach 31 because
+  a probe clamped at the top still counts. The model's calibration error is therefore exactly
+  one code at every corner in the model bench's sweep, with no allowance left at that end.
+  Code -32 is reached only from a bracket search. Starting the full search at -1, or a last
+  step with h = 1, would close the gap; the logic is unchanged for now.
+- **The quad can switch beyond what the model represents.** A planted fault that typed the LO
+  balun's secondary as 360 pH instead of 90 pH doubled the LO at the quad bases. The
+  transistor quad's efficiency against ideal switching then read 1.02, and 1.09 with 900 pH,
+  where quad_saturation read 0.546 V at slow_cold. A tanh switch cannot exceed 1, so the fit
+  stops there rather than clamp. The model holds near the design's 0.15 V of LO at the quad
+  bases; a larger drive would need a switch with its own gain. The planted model fault is a
+  short gm base resistor in bias_gen instead.

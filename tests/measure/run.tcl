@@ -96,6 +96,20 @@ check "settle: known run" {$status == 0}
 check "settle: final value" {[near $final 2.0 0.01]}
 check "settle: time to 2 %" {[near $settle 3.91 0.1]}
 
+# CODE LINES
+# -22, 21, 1 and -32 in turn; 1 and -32 catch a swapped bit order
+lassign [run ngspice -b $cases/code/known.sp] status output
+check "code: known run" {$status == 0}
+foreach {at expected} {5n -22 15n 21 25n 1 35n -32} {
+    set read NaN
+    regexp -line "^code at $at = (\\S+)$" $output -> read
+    check "code: $expected at $at" {$read eq $expected}
+}
+lassign [run ngspice -b $cases/code/undecided.sp] status output
+check "code: a line at its threshold stops the run" {$status != 0 && [string match "*undecided*" $output]}
+lassign [run ngspice -b $cases/code/missing.sp] status output
+check "code: a missing line stops the run" {$status != 0 && [string match "*no level of c5*" $output]}
+
 # HBT HEADROOM
 # a: the gm device sets Vce (1.40 V), the second quad device forward Vbc (0.40 V)
 # b: the second quad device sets both (1.45 V and 0.40 V), the gm device only 1.20 V

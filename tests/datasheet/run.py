@@ -1,0 +1,83 @@
+"""Known-answer tests of the datasheet script's readers and spectrum."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+root = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(root / "doc"))
+import datasheet  # noqa: E402
+
+cases = root / "tests" / "cases" / "datasheet"
+passed = failed = 0
+
+
+def check(name, condition):
+    global passed, failed
+    if condition:
+        passed += 1
+    else:
+        failed += 1
+        print(f"FAIL {name}")
+
+
+def fails(call):
+    try:
+        call()
+    except datasheet.DataError:
+        return True
+    return False
+
+
+# SPECTRUM
+# 0.3 V at 41 GHz, 3 mV at 40 GHz (-40 dBc) and 30 mV at 39.9 GHz (-20 dBc), 10 ns at 0.5 ps
+times = np.arange(20001) * 0.5e-12
+volts = (0.3 * np.cos(2 * np.pi * 41e9 * times) + 3e-3 * np.sin(2 * np.pi * 40e9 * times)
+         + 30e-3 * np.cos(2 * np.pi * 39.9e9 * times + 1.0) + 1.5)
+frequency, level = datasheet.spectrum_dbc(times, volts, 41e9)
+
+
+def level_at(hz):
+    return level[int(np.argmin(np.abs(frequency - hz)))]
+
+
+check("spectrum: reference at 0 dBc", abs(level_at(41e9)) < 0.01)
+check("spectrum: 40 GHz at -40 dBc", abs(level_at(40e9) + 40) < 0.05)
+check("spectrum: 39.9 GHz at -20 dBc", abs(level_at(39.9e9) + 20) < 0.05)
+check("spectrum: empty bin", level_at(38e9) < -150)
+check("spectrum: too short", fails(lambda: datasheet.spectrum_dbc(times[:10], volts[:10], 41e9)))
+uneven = times.copy()
+uneven[100] += 0.2e-12
+check("spectrum: uneven steps", fails(lambda: datasheet.spectrum_dbc(uneven, volts, 41e9)))
+check("spectrum: reference outside", fails(lambda: datasheet.spectrum_dbc(times, volts, 5e12)))
+
+# TRIM LOG
+l0, slope, usb, lo = datasheet.leakage_line((cases / "trim_run.log").read_text(), "trim_run.log")
+check("trim log: l0", l0 == complex(0.0004, -0.0001))
+check("trim log: slope, signs kept", slope == complex(-0.0002, 0.00005))
+check("trim log: sideband and leakage in order", usb == 0.06 and lo == 0.00014)
+check("trim log: no window", fails(lambda: datasheet.leakage_line(
+    (cases / "trim_no_window.log").read_text(), "trim_no_window.log")))
+
+# SELFCAL LOG
+codes = datasheet.codes_by_cycle((cases / "selfcal_run.log").read_text(), "selfcal_run.log")
+check("selfcal log: codes", codes == [6, 6, 2, 6, 10, -4])
+check("selfcal log: a missing cycle", fails(lambda: datasheet.codes_by_cycle(
+    (cases / "selfcal_gap.log").read_text(), "selfcal_gap.log")))
+check("selfcal log: no codes", fails(lambda: datasheet.codes_by_cycle("cycles = 11\n", "empty")))
+
+# TABLE
+sources = datasheet.sources_of_rows((cases / "limits.toml").read_text())
+check("sources: transistors", sources["conversion_gain"] == "extracted core, other blocks schematic")
+check("sources: model", sources["output_compression"] == "model")
+check("sources: schematic", sources["detector_step"] == "schematic")
+check("sources: logic", sources["logic_bench"] == "logic")
+table = datasheet.rows_table(cases / "values.csv", sources)
+check("table: value with unit", "     - -3.91 dB" in table)
+check("table: one entry a record", table.count("   * - ") == 3)
+check("table: missing column", fails(lambda: datasheet.rows_table(cases / "values_no_unit.csv", sources)))
+check("table: missing file", fails(lambda: datasheet.rows_table(cases / "absent.csv", sources)))
+
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)
