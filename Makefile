@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup sim signoff logic measure flow cosim layout plots crossings test clean
+.PHONY: all setup sim signoff logic measure flow cosim layout plots datasheet crossings test clean
 
 all: cosim layout
 
@@ -32,6 +32,10 @@ plots: doc/mixer_core_layout.png
 doc/mixer_core_layout.png: $(BUILD)/layout/mixer_core.gds layout/plot_layout.py
 	klayout -b -rd gds=$< -rd png=$@ -r layout/plot_layout.py
 
+# datasheet plots and table of rows from the last sign-off run of the whole circuit
+datasheet: plots
+	python3 doc/datasheet.py $(BUILD)/signoff/gimsal --out doc
+
 logic:
 	tclsh tests/logic/run.tcl $(BUILD)/logic
 
@@ -39,6 +43,8 @@ logic:
 measure:
 	tclsh tests/measure/run.tcl
 	tclsh tests/flow/run.tcl
+	tclsh tests/model/run.tcl
+	python3 tests/datasheet/run.py
 
 # the logic through the stock OpenROAD flow
 flow:

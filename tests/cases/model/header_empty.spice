@@ -1,0 +1,1 @@
+* an empty corner header

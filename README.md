@@ -25,7 +25,7 @@ null the LO feedthrough. The upper sideband at 41 GHz is the wanted output.
 | gimsal | circuits/gimsal.sp | top with kit MIM coupling capacitors and estimated wire loads between blocks |
 | lo_balun, rf_balun | circuits/lo_balun.sp, circuits/rf_balun.sp | lumped coupled inductors with Q = 15, off the drawn core |
 | cal_ctrl | rtl/cal_ctrl.sv, flow/ | bracketing search, three codes a halving, full and bracket modes, code load port, comparator phases from both clock edges; placed and routed by the stock OpenROAD flow at 100 MHz |
-| model | model/gimsal.va | Verilog-A model for OpenVAF: compressed transconductor, LO switching, leakage phasor L0 + code S, detector square law with two poles, sampling comparator halves; its parameters are not fitted to the blocks yet |
+| model | model/gimsal.va | Verilog-A model for OpenVAF: compressed transconductor, LO switching, leakage phasor L0 + code S, detector square law with two poles, sampling comparator halves; its parameters are fitted at each corner by benches/model/run.tcl from block runs, and it carries the calibration sweep and output compression |
 
 ## Results
 
