@@ -79,5 +79,14 @@ check("table: one entry a record", table.count("   * - ") == 3)
 check("table: missing column", fails(lambda: datasheet.rows_table(cases / "values_no_unit.csv", sources)))
 check("table: missing file", fails(lambda: datasheet.rows_table(cases / "absent.csv", sources)))
 
+# POWER
+figures = datasheet.power_figures((cases / "bias_run.log").read_text(), "bias_run.log")
+check("power: converting and calibrating in order",
+      figures["power_convert_mw"] == 38.9 and figures["power_busy_mw"] == 75.9)
+check("power: vdig", figures["power_vdig_convert_mw"] == 1.3 and figures["power_vdig_busy_mw"] == 1.1)
+check("power: a figure twice", fails(lambda: datasheet.power_figures(
+    (cases / "bias_run.log").read_text() * 2, "twice")))
+check("power: a figure missing", fails(lambda: datasheet.power_figures("power_busy_mw = 75.9\n", "missing")))
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
