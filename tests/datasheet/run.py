@@ -88,5 +88,13 @@ check("power: a figure twice", fails(lambda: datasheet.power_figures(
     (cases / "bias_run.log").read_text() * 2, "twice")))
 check("power: a figure missing", fails(lambda: datasheet.power_figures("power_busy_mw = 75.9\n", "missing")))
 
+# TRIM FIGURES
+figures = datasheet.trim_figures((cases / "trim_figures.log").read_text(), "trim_figures.log")
+check("trim figures: code and both suppressions in order",
+      figures["best_code"] == -2 and figures["untrimmed_db"] == 43.5 and figures["lo_suppression_db"] == 52.6)
+check("trim figures: a figure missing", fails(lambda: datasheet.trim_figures("best_code = 1\n", "missing")))
+check("trim figures: garbled", fails(lambda: datasheet.trim_figures(
+    (cases / "trim_figures.log").read_text().replace("52.6", "fifty"), "garbled")))
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
