@@ -211,8 +211,8 @@ if {[catch {op1db $pairs} compression]} {
     fail $compression
 }
 set lines [list "# IF power (dBm) and upper sideband into 50 ohm (dBm), model at $env(SIGNOFF_CORNER)"]
-foreach pair $pairs {
-    lappend lines [join $pair " "]
+foreach point $pairs {
+    lappend lines [join $point " "]
 }
 write_file compression.txt [join $lines \n]
 
