@@ -307,9 +307,9 @@ def plot_compression(model_run, out):
     gain = data[:, 1] - data[:, 0]
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot(data[:, 0], gain, marker=".")
-    point = re.search(r"^op1db_dbm = (\S+)$", read_text(model_run / "run.log"), re.M)
+    point = re.search(r"^op1db_dbm = (\S+)$", read_text(model_run / "command.log"), re.M)
     if not point:
-        raise DataError(f"{model_run}/run.log: no op1db_dbm")
+        raise DataError(f"{model_run}/command.log: no op1db_dbm")
     axes.axhline(gain[0] - 1, color="gray", lw=0.6, ls="--")
     axes.set_title(f"Conversion gain against IF power, model at typical (OP1dB {float(point.group(1)):.1f} dBm)")
     axes.set_xlabel("IF power (dBm)")

@@ -32,7 +32,10 @@ null the LO feedthrough. The upper sideband at 41 GHz is the wanted output.
 Every figure below comes from `signoff run signoff/gimsal.toml` in a run of .ci/run on a clean
 clone of commit 2626fe5 (2026-12-23), with the mixer core extracted from its layout (C only)
 and every other block as transistor schematic. Where a row gives one figure, it is the worst
-over the corners and samples that the row names. Nothing comes from the model yet.
+over the corners and samples that the row names. The .ci/run of 63675d6 gave the same transistor
+figures; its model bench printed a gain agreement of 0.007 to 0.244 dB, 17 cycles and one code of
+error over the calibration sweep and an output 1 dB point of -12.35 to -10.46 dBm before a
+script error, mended since, stopped it (doc/datasheet.rst).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -59,7 +62,7 @@ over the corners and samples that the row names. Nothing comes from the model ye
 
 The drawn core alone (`signoff run signoff/mixer_core.toml`) passes DRC, LVS and its own row:
 the LO feedthrough of the layout without mismatch is 15.5 to 22.4 uV as an input offset against
-107 uV. The model's rows and the datasheet are not built yet, and the detector misses
+107 uV. The detector misses
 its step at the crossing passives_fast (doc/corners.rst); signoff/pending lists every open
 item.
 
