@@ -318,3 +318,7 @@ Model
   stops there rather than clamp. The model holds near the design's 0.15 V of LO at the quad
   bases; a larger drive would need a switch with its own gain. The planted model fault is a
   short gm base resistor in bias_gen instead.
+- **Model bench stopped after its figures.** In the .ci/run of 63675d6 the loop that writes the
+  compression table reused the variable that held the transconductor's fit, so printing the
+  fitted parameters failed and the bench exited with 1 at every corner, after its row figures.
+  The loop has its own variable since 9a281bf.
