@@ -101,6 +101,13 @@ def codes_by_cycle(log_text, source):
 
 # TABLE
 
+# Whole-circuit rows whose benches run without mismatch, which the corner alone does not say
+CONDITIONS = {
+    "function": "no mismatch",
+    "function_from_power_up": "no mismatch, 10 kohm offset on one side",
+}
+
+
 def rows_table(values_csv, rows_about):
     """reStructuredText list-table of every row at every corner and sample."""
     text = read_text(values_csv)
@@ -111,9 +118,12 @@ def rows_table(values_csv, rows_about):
     lines = table_head(["Row", "Where", "Value", "Source"])
     for record in reader:
         source = rows_about.get(record["row"], "")
+        where = record["where"]
+        if record["row"] in CONDITIONS:
+            where += f", {CONDITIONS[record['row']]}"
         lines += [
             f"   * - {record['row']}",
-            f"     - {record['where']}",
+            f"     - {where}",
             f"     - {record['value']} {record['unit']}",
             f"     - {source}",
         ]

@@ -121,10 +121,14 @@ Calibration
 -----------
 
 A bracket search from a loaded code takes 11 clock cycles (110 ns at 100 MHz) and a full search
-from reset 17 cycles (170 ns). In the model, swept over every null of the trim range, between
-codes, at both tie directions and beyond each end, the search ends within one code of the best
-code; nulls at -31.75 and below end on -31, one code from the end code -32, because the full
-search moves its centre by at most 31 codes.
+from reset 17 cycles (170 ns). The bracket search steps 4, 2 and 1 codes, so it ends within one
+code of the best code when the loaded code lies within 8 codes of it, which the logic bench
+shows for every loaded code with the null swept in quarter codes up to 8 codes either side. A
+null farther away is not reached, and a full search from reset covers the whole range. In the
+model, swept over every null of the trim range, between codes, at both tie directions and
+beyond each end, the search ends within one code of the best code; nulls at -31.75 and below
+end on -31, one code from the end code -32, because the full search moves its centre by at most
+31 codes.
 
 .. image:: datasheet_search.png
 

@@ -75,7 +75,11 @@ check("sources: schematic", sources["detector_step"] == "schematic")
 check("sources: logic", sources["logic_bench"] == "logic")
 table = datasheet.rows_table(cases / "values.csv", sources)
 check("table: value with unit", "     - -3.91 dB" in table)
-check("table: one entry a record", table.count("   * - ") == 3)
+check("table: one entry a record", table.count("   * - ") == 5)
+check("table: startup conditions after the corner",
+      "     - typical, no mismatch, 10 kohm offset on one side\n" in table)
+check("table: function conditions after the corner", "     - slow_hot, no mismatch\n" in table)
+check("table: other rows without conditions", "     - slow_hot\n     - -3.91 dB" in table)
 check("table: missing column", fails(lambda: datasheet.rows_table(cases / "values_no_unit.csv", sources)))
 check("table: missing file", fails(lambda: datasheet.rows_table(cases / "absent.csv", sources)))
 

@@ -48,8 +48,8 @@ script error, mended since, stopped it (doc/datasheet.rst).
 | Quad forward Vbc | <= 0.3 V | 0.289 V | slow_cold |
 | Bracket calibration cycles | <= 16 | 11 | typical |
 | Bracket calibration code error | <= 1 | 0 | typical |
-| Selfcal LO suppression (function) | >= 40 dB | 51.63 dB (to 60.25) | worst at slow_hot |
-| Startup LO suppression, full search | >= 40 dB | 67.36 dB (final code -22, 17 cycles) | typical |
+| Selfcal LO suppression (function) | >= 40 dB | 51.63 dB (to 60.25) | worst at slow_hot, no mismatch |
+| Startup LO suppression, full search | >= 40 dB | 67.36 dB (final code -22, 17 cycles) | typical, no mismatch, 10 kohm offset on one side |
 | Bias start-up | <= 1000 ns | 27.1 ns (from 12.8) | worst at slow_hot |
 | Least phase margin | >= 45 deg | 62.96 deg | fast_cold |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | Icarus |
