@@ -4,13 +4,17 @@ Gimsal stability: loop gain of the beta-helper references, the detector's bias l
 
 * SUPPLIES
 vcc vcc 0 {vdd}
-vgfc gfc_src 0 {vdd-1.2}
-rgfc gfc_src gfc 1k
+* each helper's collector follower, 1/gm at 30 to 60 uA, and its decoupling
+vhc hc_src 0 1.6
+rhcr hc_src hcr 860
+rhc hc_src hc 430
+xcdhr hcr 0 cap_cmim w=7u l=7u
+xcdhc hc 0 cap_cmim w=7u l=7u
 
 * MAIN REFERENCE, 100 uA from the bench with its 1 Mohm
 iref vcc col1 100u
 rref vcc col1 1meg
-xr1 col1 hb1 nb1 gfc 0 beta_ref re_l=3.58u re_w=1u
+xr1 col1 hb1 nb1 hcr 0 beta_ref re_l=3.58u re_w=1u
 lbrk1 col1 hb1 1g
 cinj1 inj1 hb1 1
 vinj1 inj1 0 dc 0 ac 1
@@ -25,7 +29,7 @@ vm2 m2c 0 0.6
 * TAIL REFERENCE, 0.5 mA from the PMOS mirror
 it vcc col2 500u
 rt vcc col2 200k
-xr2 col2 hb2 vbt gfc 0 beta_ref re_l=1.27u re_w=2u ls_ng=8 cc_w=40u
+xr2 col2 hb2 vbt hc 0 beta_ref re_l=1.27u re_w=2u ls_ng=8 cc_w=40u
 lbrk2 col2 hb2 1g
 cinj2 inj2 hb2 1
 vinj2 inj2 0 dc 0 ac 1

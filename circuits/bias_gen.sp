@@ -3,7 +3,7 @@
 .subckt bias_gen vcc gnd iref vb_tail vb_gm vb_quad ib_dac ib_det
 
 * REFERENCE
-xref iref iref nref gfc gnd beta_ref re_l=3.58u re_w=1u
+xref iref iref nref hcr gnd beta_ref re_l=3.58u re_w=1u
 
 * PMOS MIRROR
 * 1 kohm units at 100 uA, the reference's own density, feed the PMOS diode
@@ -33,7 +33,7 @@ xmsu pd su gnd gnd sg13_hv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * TAIL REFERENCE
 * One Nx=1 unit at 0.5 mA over 200 ohm, the density and drop of each Nx=2 tail device
 * 2.4 pF sets the dominant pole under the one of the tail bases on vb_tail
-xtref nt nt vb_tail gfc gnd beta_ref re_l=1.27u re_w=2u ls_ng=8 cc_w=40u
+xtref nt nt vb_tail hc gnd beta_ref re_l=1.27u re_w=2u ls_ng=8 cc_w=40u
 xcdt vb_tail gnd cap_cmim w=20u l=20u
 
 * GM BASE VOLTAGE
@@ -43,7 +43,14 @@ xrgx ngx ngy gnd rppd w=1u l=30.5u b=0
 xqd1 ngy ngy ngz gnd npn13G2 Nx=1
 xqd2 ngz ngz gnd gnd npn13G2 Nx=1
 xqgf gfc ngx vb_gm gnd npn13G2 Nx=1
-* One Vgs off vcc keeps this follower and both helpers under 1.5 V at 3.6 V
+* Each helper's collector hangs on a follower of its own, one Vbe and 0.8 V above ground like
+* vb_gm, so the helpers keep about 0.7 V collector-emitter at any vcc and temperature. One
+* follower each, because a saturated helper on a shared node starves nref through a slow ramp.
+xqhr gfc ngx hcr gnd npn13G2 Nx=1
+xqhc gfc ngx hc gnd npn13G2 Nx=1
+xcdhr hcr gnd cap_cmim w=7u l=7u
+xcdhc hc gnd cap_cmim w=7u l=7u
+* One Vgs off vcc keeps the followers under 1.5 V at 3.6 V
 xmcgf vcc vcc gfc gnd sg13_hv_nmos w=20u l=0.5u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 xqm2 m2c nref em2 gnd npn13G2 Nx=1
 xrm2 em2 gnd gnd rppd w=1u l=3.58u b=0

@@ -146,8 +146,30 @@ Bias generator
   100 uA pull-up.
 - **Quad forward bias 6 mV over at slow_cold on the drawn core.** With the extracted core the
   quad's forward base-collector voltage reached 0.306 V at 3.0 V and -40 C. The quad base
-  divider now takes 0.41 of vcc instead of 0.42, which gives 0.290 V there; the largest Vce at
-  3.6 V belongs to the beta-helper (1.47 V), which the divider does not move.
+  divider now takes 0.41 of vcc instead of 0.42, which gives 0.290 V there.
+- **Beta-helpers at 1.56 V when hot.** The helpers' collectors sat on gfc, one hv nMOS Vgs
+  below vcc, while their emitters sit one Vbe and about 0.1 V of I x R above ground. Hot and
+  fast both drops shrink, so the main reference's helper reached 1.564 V collector-emitter at
+  3.6 V and 85 C with fast devices, and 1.477 V with typical ones (bias bench at 5e93566,
+  with the corner's temperature and supply moved there). No sign-off corner puts 3.6 V hot, so
+  the row hbt_vce_hot now runs the bias bench there. Three attempts, each run through the bias
+  and powerup benches at every corner:
+
+  1. Helper collectors on vb_gm, which sits one Vbe and 0.8 V above ground: 1.39 V at the hot
+     case. Through the 100 us supply ramp the helpers' base-collector junctions held vb_gm near
+     nref, the start-up device stayed off and the bias came up late with a jump, and the
+     transient stopped with NaN in the detector's output follower at slow_hot and fast_cold.
+  2. One follower on ngx for both helpers' collectors: slow_hot started, but at fast_cold the
+     saturated reference helper fed the tail helper through the shared node and starved nref
+     (0.66 V against 0.87 V at 1.8 V of the ramp), and the same stop followed at 62 us.
+  3. A follower on ngx for each helper (hcr, hc): the ramp follows the previous circuit within
+     a few mV, the largest Vce at 3.6 V and 85 C is 1.371 V (a quad device), and the helpers
+     sit near 0.7 V. Kept, with each follower node decoupled by a small MIM. Without those
+     capacitors the bias bench's converting state at slow_hot stopped 20 ns into its power-up
+     with NaN in the detector's output follower (xqfn), the known thermal-limiter stop of a
+     device at zero current; 19 runs of the first 60 ns of that power-up with the step ceiling
+     moved by 1.3 % to 25 % ran through, so the stop is one step sequence and not a state of the circuit.
+
 - **Tail helper loop at 23 degrees.** The 216 fF compensation capacitor that serves the 100 uA
   reference left the tail reference, which drives ten Nx=2 bases and 600 fF of decoupling,
   with 23 degrees of phase margin. The tail reference now has 2.4 pF and 63 degrees or more.

@@ -157,6 +157,10 @@ a sign-off run of a clean clone. Each finding, its fix and the run that now cove
      - Estimated loads on every net between blocks in circuits/gimsal.sp; the core is now
        extracted from its layout. The detector's own 40 GHz nodes have none yet
      - every whole-circuit bench; the detector's loads are listed in signoff/pending
+   * - Reference helper at 1.56 V collector-emitter at 3.6 V, 85 C, fast devices
+     - moderate
+     - Each helper's collector on its own follower, one Vbe and 0.8 V above ground
+     - bias bench at 3.6 V and 85 C, typical and fast (hbt_vce_hot)
 
 Cases from a second reading of the plan:
 
