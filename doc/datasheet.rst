@@ -155,6 +155,11 @@ Layout
 Not met
 -------
 
+- LO suppression after calibration falls below 40 dB in some mismatch samples at slow_cold.
+  The lo_suppression row holds on its five fixed samples a corner (41.27 dB worst), but
+  in runs of 5e93566 with samples from other seeds one slow_cold sample gave 39.8 dB at the
+  code where the search ends and 38.3 dB at a neighbouring code, and about one sample in ten
+  missed 40 dB at one of the codes the search may end on.
 - The noise of one comparison at slow_hot is about 2.4 steps a code against the 1.2 steps that
   the search allows; three attempts are recorded in the design notes.
 - CI takes more than 180 CPU minutes, and one step of the whole circuit costs more than 4 ms

@@ -44,7 +44,8 @@ script error, mended since, stopped it (doc/datasheet.rst).
 | LO suppression after trim, 5 samples a corner | >= 40 dB | 41.27 dB (20 samples from 41.27 to 69.83) | slow_cold sample 5 |
 | LO suppression before trim | reported | 30.13 to 52.43 dB | 20 samples |
 | Supply spurs | <= -40 dBc | -59.86 dBc (to -72.02) | worst at slow_hot |
-| Largest HBT Vce, converting and busy | <= 1.5 V | 1.470 V | fast_cold |
+| Largest HBT Vce, converting and busy | <= 1.5 V | 1.468 V | fast_cold, a quad device |
+| Largest HBT Vce at 3.6 V and 85 C | <= 1.5 V | 1.371 V (typical devices 1.320 V) | fast devices, a quad device |
 | Quad forward Vbc | <= 0.3 V | 0.289 V | slow_cold |
 | Bracket calibration cycles | <= 16 | 11 | typical |
 | Bracket calibration code error | <= 1 | 0 | typical |
@@ -59,6 +60,17 @@ script error, mended since, stopped it (doc/datasheet.rst).
 | Comparator wrong decisions | 0 | 0 | every corner |
 | DAC settling to half an LSB, residual at 5 ns | <= 5 ns, <= 0.33 % | 2.15 ns, 0.155 % | slow_cold, slow_hot |
 | Trim drift, calibrated cold and measured hot and the reverse | >= 40 dB | 45.08 dB | slow_cold, 2 samples |
+
+The two HBT Vce rows come from the bias bench on bcb5b3c (`signoff sim signoff/gimsal.toml bias`,
+extracted core), after bias_gen's helpers moved off the vcc-referenced rail; the 2626fe5 run
+gave 1.470 V on a helper there.
+
+The LO suppression row holds on its five fixed mismatch samples a corner, but LO suppression
+after calibration falls below 40 dB in some other mismatch samples at slow_cold. In runs of
+5e93566 with samples drawn from other seeds, one slow_cold sample gave 39.8 dB at the code where
+the search ends and 38.3 dB at a neighbouring code, and about one sample in ten missed 40 dB at
+one of the codes the search may end on. The leakage left in quadrature with the DAC's injection
+and the IF's own 40 GHz term, both from the quad's area mismatch, set it. This is not mended yet.
 
 The drawn core alone (`signoff run signoff/mixer_core.toml`) passes DRC, LVS and its own row:
 the LO feedthrough of the layout without mismatch is 15.5 to 22.4 uV as an input offset against
