@@ -90,18 +90,11 @@ Performance
 -----------
 
 Every figure in this section comes from the run of `signoff run signoff/gimsal.toml` within
-.ci/run on a clean clone of commit 63675d6 (2026-12-23). The mixer core is extracted from its
+.ci/run on a clean clone of commit 6e3e655 (2026-12-24). The mixer core is extracted from its
 layout (C only) and the other blocks are transistor schematics with estimated wire loads,
 except where the source column says model (the Verilog-A model with its parameters fitted at
 the same corner by benches/model/run.tcl) or schematic (a block bench alone). The tables below
 are generated from that run by `make datasheet` (doc/datasheet.py).
-
-In that run the model bench printed its figures at every corner and then stopped on an error of
-its own script while writing the fitted parameters, so the three model rows gave no value there
-and the run ended in SIGNOFF FAIL. The error is mended in the next commit. The figures that the
-bench printed before it stopped are: model gain against the transistors within 0.007 to 0.244 dB,
-17 cycles and one code of error for the calibration sweep at every corner, and an output 1 dB
-compression point of -12.35 to -10.46 dBm.
 
 .. include:: datasheet_rows.rst
 
@@ -156,7 +149,7 @@ Not met
 -------
 
 - LO suppression after calibration falls below 40 dB in some mismatch samples at slow_cold.
-  The lo_suppression row holds on its five fixed samples a corner (41.27 dB worst), but
+  The lo_suppression row holds on its five fixed samples a corner (42.25 dB worst), but
   in runs of 5e93566 with samples from other seeds one slow_cold sample gave 39.8 dB at the
   code where the search ends and 38.3 dB at a neighbouring code, and about one sample in ten
   missed 40 dB at one of the codes the search may end on.
@@ -166,5 +159,5 @@ Not met
   (README, Simulation cost).
 - The detector of this run has no estimated wire loads on its 40 GHz nodes, and at the
   crossing passives_fast it moves 603 uV a code against 1000 uV (doc/corners.rst).
-- The stretch row of 50 dB LO suppression at typical is missed in two of five samples (43.65
-  and 48.55 dB).
+- The stretch row of 50 dB LO suppression at typical is missed in two of five samples (44.29
+  and 48.08 dB).

@@ -30,40 +30,36 @@ null the LO feedthrough. The upper sideband at 41 GHz is the wanted output.
 ## Results
 
 Every figure below comes from `signoff run signoff/gimsal.toml` in a run of .ci/run on a clean
-clone of commit 2626fe5 (2026-12-23), with the mixer core extracted from its layout (C only)
-and every other block as transistor schematic. Where a row gives one figure, it is the worst
-over the corners and samples that the row names. The .ci/run of 63675d6 gave the same transistor
-figures; its model bench printed a gain agreement of 0.007 to 0.244 dB, 17 cycles and one code of
-error over the calibration sweep and an output 1 dB point of -12.35 to -10.46 dBm before a
-script error, mended since, stopped it (doc/datasheet.rst).
+clone of commit 6e3e655 (2026-12-24), with the mixer core extracted from its layout (C only)
+and every other block as transistor schematic, except the model rows. Where a row gives one
+figure, it is the worst over the corners and samples that the row names.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Conversion gain | >= -6 dB | -3.91 dB (from -3.91 to -0.27) | worst at slow_hot |
-| DC power from vcc | <= 40 mW | 38.91 mW | typical |
-| LO suppression after trim, 5 samples a corner | >= 40 dB | 41.27 dB (20 samples from 41.27 to 69.83) | slow_cold sample 5 |
-| LO suppression before trim | reported | 30.13 to 52.43 dB | 20 samples |
-| Supply spurs | <= -40 dBc | -59.86 dBc (to -72.02) | worst at slow_hot |
+| Conversion gain | >= -6 dB | -4.00 dB (from -4.00 to -0.27) | worst at slow_hot |
+| DC power from vcc | <= 40 mW | 38.90 mW | typical |
+| LO suppression after trim, 5 samples a corner | >= 40 dB | 42.25 dB (20 samples from 42.25 to 79.94) | slow_cold sample 5 |
+| LO suppression before trim | reported | 30.07 to 51.06 dB | 20 samples |
+| Supply spurs | <= -40 dBc | -59.87 dBc (to -75.36) | worst at slow_hot |
 | Largest HBT Vce, converting and busy | <= 1.5 V | 1.468 V | fast_cold, a quad device |
 | Largest HBT Vce at 3.6 V and 85 C | <= 1.5 V | 1.371 V (typical devices 1.320 V) | fast devices, a quad device |
 | Quad forward Vbc | <= 0.3 V | 0.289 V | slow_cold |
 | Bracket calibration cycles | <= 16 | 11 | typical |
 | Bracket calibration code error | <= 1 | 0 | typical |
-| Selfcal LO suppression (function) | >= 40 dB | 51.63 dB (to 60.25) | worst at slow_hot, no mismatch |
-| Startup LO suppression, full search | >= 40 dB | 67.36 dB (final code -22, 17 cycles) | typical, no mismatch, 10 kohm offset on one side |
-| Bias start-up | <= 1000 ns | 27.1 ns (from 12.8) | worst at slow_hot |
-| Least phase margin | >= 45 deg | 62.96 deg | fast_cold |
+| Selfcal LO suppression (function) | >= 40 dB | 51.69 dB (to 60.26) | worst at slow_hot, no mismatch |
+| Startup LO suppression, full search | >= 40 dB | 67.73 dB (final code -22, 17 cycles) | typical, no mismatch, 10 kohm offset on one side |
+| Bias start-up | <= 1000 ns | 20.5 ns (from 15.3) | worst at slow_hot |
+| Least phase margin | >= 45 deg | 62.97 deg | fast_cold |
+| Model gain against the transistors | <= 1 dB | 0.469 dB (from 0.008) | worst at slow_hot (model) |
+| Model calibration from reset, cycles and code error | <= 64, <= 1 | 17, 1 | every corner (model) |
+| Output 1 dB compression (stretch) | >= -15 dBm | -12.35 dBm (to -10.46) | worst at slow_hot (model) |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | Icarus |
 | Logic setup and hold slack, route violations | >= 0, >= 0, 0 | 0.583 ns, 0.108 ns, 0 | OpenROAD, slow and fast |
 | Detector step per code | >= 1000 uV | 1343 uV (to 30210) | worst at slow_hot |
 | Detector least slope | >= 0 | 0.071 V/V | fast_cold |
 | Comparator wrong decisions | 0 | 0 | every corner |
 | DAC settling to half an LSB, residual at 5 ns | <= 5 ns, <= 0.33 % | 2.15 ns, 0.155 % | slow_cold, slow_hot |
-| Trim drift, calibrated cold and measured hot and the reverse | >= 40 dB | 45.08 dB | slow_cold, 2 samples |
-
-The two HBT Vce rows come from the bias bench on bcb5b3c (`signoff sim signoff/gimsal.toml bias`,
-extracted core), after bias_gen's helpers moved off the vcc-referenced rail; the 2626fe5 run
-gave 1.470 V on a helper there.
+| Trim drift, calibrated cold and measured hot and the reverse | >= 40 dB | 44.33 dB | slow_cold, 2 samples |
 
 The LO suppression row holds on its five fixed mismatch samples a corner, but LO suppression
 after calibration falls below 40 dB in some other mismatch samples at slow_cold. In runs of
@@ -105,11 +101,13 @@ quarters of the CPU time and the matrix factoring and solves most of the rest. n
 trtol to 1 where XSPICE devices run; selfcal and startup set xtrtol to keep the default. The
 trim benches' trimmed windows run at trtol 1 (see the design notes).
 
-The sign-off run above took about 241 CPU minutes, sampled from the processes of the run, and
-44 minutes of wall time on 8 cores. Per bench, summed over its runs: selfcal 96, trim 63,
-startup 29, trim_drift 15, detector 13, ripple 9, powerup 8, bias 6, and conversion,
-comparator and trim_dac 4 each. That is over the 180 CPU minutes that a 2-core machine allows,
-and it is listed in signoff/pending.
+The sign-off run above took 546 CPU minutes (the user time of the whole .ci/run) and 93
+minutes of wall time on 8 cores. That machine was about twice as slow a step as the one of the
+figure above: the step_cost slice took 8.6 ms a step there on 6e3e655, and 10.2 ms on 5e93566
+run on the same machine. Summed over its runs, in wall minutes of that run: selfcal 153, trim
+141, startup 57, trim_drift 33, model 30, ripple 19, detector 19, bias 18, powerup 17,
+conversion 9, trim_dac 8, comparator 6 and flow 5. That is over the 180 CPU minutes that a
+2-core machine allows, and it is listed in signoff/pending.
 
 ## Use
 
