@@ -168,7 +168,8 @@ Bias generator
      capacitors the bias bench's converting state at slow_hot stopped 20 ns into its power-up
      with NaN in the detector's output follower (xqfn), the known thermal-limiter stop of a
      device at zero current; 19 runs of the first 60 ns of that power-up with the step ceiling
-     moved by 1.3 % to 25 % ran through, so the stop is one step sequence and not a state of the circuit.
+     moved by 1.3 % to 25 % ran through, so the stop is one step sequence and not a state of
+     the circuit.
 
 - **Tail helper loop at 23 degrees.** The 216 fF compensation capacitor that serves the 100 uA
   reference left the tail reference, which drives ten Nx=2 bases and 600 fF of decoupling,
