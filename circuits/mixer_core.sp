@@ -8,24 +8,42 @@ xrl_p vcc out_p gnd rppd w=10u l=3.58u b=0
 xrl_n vcc out_n gnd rppd w=10u l=3.58u b=0
 
 * SWITCHING QUAD
-* 4 units a device at 1.25 mA, half of ikf, so the IF peak stays below it.
-* Kept to 4 units because base-collector capacitance mismatch sets the quadrature leakage.
+* 8 units a device at 0.625 mA. The kit draws each instance's area, so the quad's
+* mismatch, which sets the LO leakage across the DAC's direction and the IF's own
+* 40 GHz term, falls as one over the root of the count; 16 a device were worse again
+* as the junction capacitance grows with the count.
 xq1a out_p lo_p inj_a gnd npn13G2 Nx=1
 xq1b out_p lo_p inj_a gnd npn13G2 Nx=1
 xq1c out_p lo_p inj_a gnd npn13G2 Nx=1
 xq1d out_p lo_p inj_a gnd npn13G2 Nx=1
+xq1e out_p lo_p inj_a gnd npn13G2 Nx=1
+xq1f out_p lo_p inj_a gnd npn13G2 Nx=1
+xq1g out_p lo_p inj_a gnd npn13G2 Nx=1
+xq1h out_p lo_p inj_a gnd npn13G2 Nx=1
 xq2a out_n lo_n inj_a gnd npn13G2 Nx=1
 xq2b out_n lo_n inj_a gnd npn13G2 Nx=1
 xq2c out_n lo_n inj_a gnd npn13G2 Nx=1
 xq2d out_n lo_n inj_a gnd npn13G2 Nx=1
+xq2e out_n lo_n inj_a gnd npn13G2 Nx=1
+xq2f out_n lo_n inj_a gnd npn13G2 Nx=1
+xq2g out_n lo_n inj_a gnd npn13G2 Nx=1
+xq2h out_n lo_n inj_a gnd npn13G2 Nx=1
 xq3a out_n lo_p inj_b gnd npn13G2 Nx=1
 xq3b out_n lo_p inj_b gnd npn13G2 Nx=1
 xq3c out_n lo_p inj_b gnd npn13G2 Nx=1
 xq3d out_n lo_p inj_b gnd npn13G2 Nx=1
+xq3e out_n lo_p inj_b gnd npn13G2 Nx=1
+xq3f out_n lo_p inj_b gnd npn13G2 Nx=1
+xq3g out_n lo_p inj_b gnd npn13G2 Nx=1
+xq3h out_n lo_p inj_b gnd npn13G2 Nx=1
 xq4a out_p lo_n inj_b gnd npn13G2 Nx=1
 xq4b out_p lo_n inj_b gnd npn13G2 Nx=1
 xq4c out_p lo_n inj_b gnd npn13G2 Nx=1
 xq4d out_p lo_n inj_b gnd npn13G2 Nx=1
+xq4e out_p lo_n inj_b gnd npn13G2 Nx=1
+xq4f out_p lo_n inj_b gnd npn13G2 Nx=1
+xq4g out_p lo_n inj_b gnd npn13G2 Nx=1
+xq4h out_p lo_n inj_b gnd npn13G2 Nx=1
 
 * QUAD BASE BIAS
 * 1 kohm keeps the bias network off the LO match.
