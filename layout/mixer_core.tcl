@@ -86,9 +86,13 @@ set unit_pitch 6.7
 set tail_pitch 8.55
 set track 0.6
 set y_quad1 0.0
-set y_quad2 -7.56
-set y_channel [expr {($y_quad1 + $y_quad2) / 2.0}]
-set y_gm1 -21.5
+set y_quad2 [expr {$y_quad1 - 7.56}]  ;# collectors face each other
+set y_quad3 [expr {$y_quad2 - 6.66}]  ;# bases face each other, rings abut
+set y_quad4 [expr {$y_quad3 - 7.56}]
+set y_channel1 [expr {($y_quad1 + $y_quad2) / 2.0}]
+set y_channel2 [expr {($y_quad3 + $y_quad4) / 2.0}]
+set y_quad [expr {($y_quad1 + $y_quad4) / 2.0}]
+set y_gm1 [expr {$y_quad4 - 13.94}]
 set y_gm2 [expr {$y_gm1 - 11.0}]
 set y_tail1 [expr {$y_gm2 - 5.68 - 0.6 - 1.0 - 3.78}]
 set y_tail2 [expr {$y_tail1 - 11.0}]
@@ -116,22 +120,37 @@ array set quad {
     q3 {out_n lo_p inj_b}
     q4 {out_p lo_n inj_b}
 }
+
+# The lower row pair repeats the upper one, and rows 2 and 3 have the same
+# base net in each column. Crossover senses alternate down the array, so a
+# row or channel balances the one that mirrors it about the middle and has the
+# same surroundings. Pairing rows 1 and 3 left 45 aF more on inj_a than inj_b.
 set quad_rows [list \
-    [list $y_quad1 v {q1 q2 q4 q3 q1 q2 q4 q3} 1] \
-    [list $y_quad2 {} {q3 q4 q2 q1 q3 q4 q2 q1} -1]]
+    [list $y_quad1 v {q1 q2 q4 q3 q1 q2 q4 q3} 1 $y_channel1] \
+    [list $y_quad2 {} {q3 q4 q2 q1 q3 q4 q2 q1} -1 $y_channel1] \
+    [list $y_quad3 v {q1 q2 q4 q3 q1 q2 q4 q3} 1 $y_channel2] \
+    [list $y_quad4 {} {q3 q4 q2 q1 q3 q4 q2 q1} -1 $y_channel2]]
+set channels [list $y_channel1 1 $y_channel2 -1]
+
+# LO tracks, one pair shared by the two inner rows
 set lo_track($y_quad1,lo_p) [expr {$y_quad1 + 1.8}]
 set lo_track($y_quad1,lo_n) [expr {$y_quad1 + 3.2}]
-set lo_track($y_quad2,lo_n) [expr {$y_quad2 - 1.8}]
-set lo_track($y_quad2,lo_p) [expr {$y_quad2 - 3.2}]
-set out_upper [expr {$y_channel + 0.6}]
-set out_lower [expr {$y_channel - 0.6}]
+set lo_track($y_quad2,lo_n) [expr {$y_quad + 0.7}]
+set lo_track($y_quad2,lo_p) [expr {$y_quad - 0.7}]
+set lo_track($y_quad3,lo_n) $lo_track($y_quad2,lo_n)
+set lo_track($y_quad3,lo_p) $lo_track($y_quad2,lo_p)
+set lo_track($y_quad4,lo_n) [expr {$y_quad4 - 1.8}]
+set lo_track($y_quad4,lo_p) [expr {$y_quad4 - 3.2}]
+set lo_rows [list $y_quad1 $y_quad2 $y_quad4]
 
 foreach row $quad_rows {
-    lassign $row y orientation devices sense
+    lassign $row y orientation devices sense y_channel
     # +1 where the row is flipped and its bases face up
     set up [expr {$orientation eq "v" ? 1 : -1}]
     set inj_upper [expr {$y + 0.45}]
     set inj_lower [expr {$y - 0.45}]
+    set out_upper [expr {$y_channel + 0.6}]
+    set out_lower [expr {$y_channel - 0.6}]
 
     for {set k 0} {$k < 8} {incr k} {
         set x [expr {($k - 3.5) * $unit_pitch}]
@@ -145,6 +164,7 @@ foreach row $quad_rows {
         vbar m1 $x_strap [expr {$y - 1.01 * $up}] [expr {$y_out - 0.3 * $up}] 0.6
         stack $x_strap $y_out 1 2
 
+        # base straps of the inner rows overlap, on the same net
         set y_lo $lo_track($y,$base)
         vbar m1 $x [expr {$y + 1.02 * $up}] [expr {$y_lo + 0.3 * $up}] 0.6
         stack $x $y_lo 1 2
@@ -155,6 +175,16 @@ foreach row $quad_rows {
     pair_tracks 3 $inj_upper $inj_lower 0.4 [expr {$x_inj + 0.3}] 24.0 $sense
     stack -$x_inj $inj_upper 3 4
     stack $x_inj $inj_upper 3 4
+}
+
+foreach {y_channel sense} $channels {
+    set out_upper [expr {$y_channel + 0.6}]
+    pair_tracks 2 $out_upper [expr {$y_channel - 0.6}] $track [expr {$x_out + 0.3}] 24.5 $sense
+    stack -$x_out $out_upper 2 4
+    stack $x_out $out_upper 2 4
+}
+
+foreach y $lo_rows {
     foreach net {lo_p lo_n} {
         set y_lo $lo_track($y,$net)
         hbar m2 [expr {-$x_lo_n - 0.3}] [expr {$x_lo_n + 0.3}] $y_lo 0.4
@@ -164,14 +194,10 @@ foreach row $quad_rows {
     }
 }
 
-pair_tracks 2 $out_upper $out_lower $track [expr {$x_out + 0.3}] 24.5 1
-stack -$x_out $out_upper 2 4
-stack $x_out $out_upper 2 4
-
 foreach net {lo_p lo_n} {
     set x_spine [set x_$net]
     foreach x [list -$x_spine $x_spine] {
-        vbar m4 $x $lo_track($y_quad2,$net) $lo_track($y_quad1,$net) $track
+        vbar m4 $x $lo_track($y_quad4,$net) $lo_track($y_quad1,$net) $track
     }
 }
 
@@ -183,10 +209,10 @@ vbar m1 0 [expr {$lo_track($y_quad1,lo_n) - 0.3}] [expr {$y_rq_n - 0.13}] 0.6
 stack 0 $lo_track($y_quad1,lo_n) 1 2
 stack 0 [expr {$y_rq_n + 3.86}] 1 5
 
-set y_rq_p [expr {$y_quad2 - 8.2}]
+set y_rq_p [expr {$y_quad4 - 8.2}]
 place bias_res -0.5 $y_rq_p
-vbar m1 0 [expr {$y_rq_p + 3.71}] [expr {$lo_track($y_quad2,lo_p) + 0.3}] 0.6
-stack 0 $lo_track($y_quad2,lo_p) 1 2
+vbar m1 0 [expr {$y_rq_p + 3.71}] [expr {$lo_track($y_quad4,lo_p) + 0.3}] 0.6
+stack 0 $lo_track($y_quad4,lo_p) 1 2
 stack 0 [expr {$y_rq_p - 0.28}] 1 5
 vbar m5 0 [expr {$y_rq_p - 0.28}] [expr {$y_rq_n + 3.86}] $track
 
@@ -194,7 +220,7 @@ vbar m5 0 [expr {$y_rq_p - 0.28}] [expr {$y_rq_n + 3.86}] $track
 set y_load [expr {$y_quad1 + 4.4}]
 foreach x_load [list [expr {-$x_out - 0.5}] [expr {$x_out - 9.5}]] x_spine [list -$x_out $x_out] {
     place load_res $x_load $y_load
-    vbar m4 $x_spine $out_upper [expr {$y_load - 0.28}] $track
+    vbar m4 $x_spine [expr {$y_channel2 + 0.6}] [expr {$y_load - 0.28}] $track
     stack $x_spine [expr {$y_load - 0.28}] 1 4
     rect via1 [expr {$x_load + 0.3}] [expr {$y_load + 3.66}] [expr {$x_load + 9.7}] [expr {$y_load + 4.06}]
     rect m2 [expr {$x_load + 0.02}] [expr {$y_load + 3.71}] [expr {$x_load + 9.98}] [expr {$y_load + 5.7}]
@@ -340,8 +366,8 @@ pin vcc m2 0 $y_vcc
 pin gnd m2 0 [expr {$y_tail1 - 5.98}]
 pin if_p m4 -$x_if [expr {$y_gm1 - 5.0}]
 pin if_n m4 $x_if [expr {$y_gm1 - 5.0}]
-pin lo_p m4 -$x_lo_p $y_channel
-pin lo_n m4 -$x_lo_n $y_channel
+pin lo_p m4 -$x_lo_p $y_quad
+pin lo_n m4 -$x_lo_n $y_quad
 pin out_p m4 -$x_out 0
 pin out_n m4 $x_out 0
 pin inj_a m4 -$x_inj -5.0

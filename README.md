@@ -17,7 +17,7 @@ null the LO feedthrough. The upper sideband at 41 GHz is the wanted output.
 
 | Block | File | Content |
 |---|---|---|
-| mixer_core | circuits/mixer_core.sp, layout/mixer_core.tcl | quad of 4 x 4 units, gm pair of 2 x 10 units with 200 ohm each, ten Nx=2 tail devices, 100 ohm loads; drawn in Magic from the kit's cells, common-centroid and mirror-symmetric |
+| mixer_core | circuits/mixer_core.sp, layout/mixer_core.tcl | quad of 4 x 8 units, gm pair of 2 x 10 units with 200 ohm each, ten Nx=2 tail devices, 100 ohm loads; drawn in Magic from the kit's cells, common-centroid and mirror-symmetric |
 | bias_gen, beta_ref | circuits/bias_gen.sp, circuits/beta_ref.sp | beta-helper references on the 100 uA bench current, PMOS mirror with a start-up device, vb_gm and vb_quad |
 | trim_dac | circuits/trim_dac.sp | binary hv nMOS sinks steered by hv switches from the DAC's own rail, PTAT Widlar reference, 8 uA a code differential |
 | detector | circuits/detector.sp | tuned 40 GHz preamplifier, Gilbert squarer, two-pole RC low-pass, emitter followers, on a rail switched and dropped below vcc |
@@ -69,8 +69,10 @@ one of the codes the search may end on. The leakage left in quadrature with the 
 and the IF's own 40 GHz term, both from the quad's area mismatch, set it. This is not mended yet.
 
 The drawn core alone (`signoff run signoff/mixer_core.toml`) passes DRC, LVS and its own row:
-the LO feedthrough of the layout without mismatch is 15.5 to 22.4 uV as an input offset against
-107 uV. The detector misses
+the LO feedthrough of the layout without mismatch is 24.5 to 30.5 uV as an input offset against
+107 uV. Nearly all of it comes from the gm rows, where tail couples about 0.2 fF more to if_p
+than to if_n and to inj_b than to inj_a; with the gm rows' capacitances made equal between the
+two sides, the quad alone leaves 2.6 uV at typical. The detector misses
 its step at the crossing passives_fast (doc/corners.rst); signoff/pending lists every open
 item.
 
