@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup sim signoff logic measure flow cosim layout plots datasheet crossings test clean
+.PHONY: all setup sim yield signoff logic measure flow cosim layout plots datasheet crossings test clean
 
 all: cosim layout
 
@@ -35,6 +35,11 @@ doc/mixer_core_layout.png: $(BUILD)/layout/mixer_core.gds layout/plot_layout.py
 # datasheet plots and table of rows from the last sign-off run of the whole circuit
 datasheet: plots
 	python3 doc/datasheet.py $(BUILD)/signoff/gimsal --out doc
+
+# LO suppression over another draw of 15 mismatch samples at slow_cold: make yield SEED=7
+SEED ?= 2
+yield: cosim layout
+	signoff sim $(CONFIG) yield --corner slow_cold --seed $(SEED) --out $(BUILD)/yield.$(SEED)
 
 logic:
 	tclsh tests/logic/run.tcl $(BUILD)/logic

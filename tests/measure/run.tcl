@@ -105,6 +105,16 @@ foreach {at expected} {5n -22 15n 21 25n 1 35n -32} {
     regexp -line "^code at $at = (\\S+)$" $output -> read
     check "code: $expected at $at" {$read eq $expected}
 }
+# codes written as bits by code_set.ngs and read back, the ends and both signs among them
+lassign [run ngspice -b $cases/code/set.sp] status output
+check "code: set run" {$status == 0}
+foreach code {-22 21 1 -32 31 -1} {
+    set read NaN
+    regexp -line "^code set $code read (\\S+)$" $output -> read
+    check "code: $code set and read back" {$read eq $code}
+}
+lassign [run ngspice -b $cases/code/set_range.sp] status output
+check "code: 32 set stops the run after 5" {$status != 0 && [string match "*code set 5 read 5*" $output] && [string match "*32 is not a code*" $output]}
 lassign [run ngspice -b $cases/code/undecided.sp] status output
 check "code: a line at its threshold stops the run" {$status != 0 && [string match "*undecided*" $output]}
 lassign [run ngspice -b $cases/code/missing.sp] status output
