@@ -20,8 +20,8 @@ rgref gref_e 0 1.6k
 rgm gref vb_gm 100
 xcbg vb_gm 0 cap_cmim w=20u l=20u
 
-* quad bases at 2.48 V from 3.0 V and 2.72 V from 3.6 V, as bias_gen sets them
-vquad quad 0 {0.4*vdd + 1.28}
+* quad bases at 2.48 V from 3.0 V and 2.71 V from 3.6 V, as bias_gen sets them
+vquad quad 0 {0.39*vdd + 1.31}
 rquad quad vb_quad 100
 xcbq vb_quad 0 cap_cmim w=20u l=20u
 

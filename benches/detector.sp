@@ -41,8 +41,10 @@ bdrive_n out_n vcc i=v(envelope)*sin(6.283185307*lo*time)/zmix
 iprobe out_n out_p dc 0 ac 1
 xrload_p vcc out_p 0 rppd w=10u l=3.58u b=0
 xrload_n vcc out_n 0 rppd w=10u l=3.58u b=0
-cquad_p out_p 0 37f
-cquad_n out_n 0 37f
+* 74 fF a side: the collectors of 16 quad units with wiring. The impedance at 40 GHz then
+* comes within a few per cent of the whole circuit's at slow_cold.
+cquad_p out_p 0 74f
+cquad_n out_n 0 74f
 xcrf_p out_p rf_p cap_cmim w=26u l=26u
 xcrf_n out_n rf_n cap_cmim w=26u l=26u
 xbalun rf_p rf_n 0 rf_out rf_balun

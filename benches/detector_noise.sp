@@ -17,14 +17,14 @@ bdrive_n out_n vcc i=v(envelope)*sin(6.283185307*lo*time)/zmix
 iprobe out_n out_p dc 0 ac 1
 rload_p vcc out_p 100 noisy=0
 rload_n vcc out_n 100 noisy=0
-cquad_p out_p 0 37f
-cquad_n out_n 0 37f
+cquad_p out_p 0 74f
+cquad_n out_n 0 74f
 xcrf_p out_p rf_p cap_cmim w=26u l=26u
 xcrf_n out_n rf_n cap_cmim w=26u l=26u
 lpri rf_p pri_r 350p
 rpri pri_r rf_n {6.2832*41e9*350p/15} noisy=0
-lsec rf_out sec_r 90p
-rsec sec_r 0 {6.2832*41e9*90p/15} noisy=0
+lsec rf_out sec_r 180p
+rsec sec_r 0 {6.2832*41e9*180p/15} noisy=0
 kbal lpri lsec 0.8
 rrf rf_out 0 50 noisy=0
 * DC path for the primary, which the coupling capacitors leave floating

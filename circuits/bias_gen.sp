@@ -58,11 +58,11 @@ xmcm2 vb_gm vb_gm m2c gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.7p as=2.7p pd=14u 
 xcdg vb_gm gnd cap_cmim w=20u l=20u
 
 * QUAD BASE VOLTAGE
-* 0.41 of vcc plus one PMOS Vsg: 2.47 V at 3.0 V holds the quad base-collector forward
-* bias under 0.3 V, and 2.70 V at 3.6 V holds the gm pair under 1.5 V. The PMOS follower
+* 0.40 of vcc plus one PMOS Vsg: 2.48 V at 3.0 V and -40 C holds the quad base-collector
+* forward bias under 0.3 V, and 2.71 V at 3.6 V holds every HBT under 1.5 V. The PMOS follower
 * sinks, so its 100 uA pull-up must exceed the quad base current, 45 uA hot.
 xrqa vcc qx gnd rhigh w=1u l=87u b=0
-xrqb qx gnd gnd rhigh w=1u l=61u b=0
+xrqb qx gnd gnd rhigh w=1u l=58u b=0
 xmpq vb_quad pd vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 xmfq gnd qx vb_quad vcc sg13_hv_pmos w=20u l=0.5u ng=4 ad=4.5p as=4.5p pd=28u ps=28u
 xcdq vb_quad gnd cap_cmim w=20u l=20u

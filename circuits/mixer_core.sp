@@ -2,16 +2,15 @@
 .subckt mixer_core vcc gnd if_p if_n lo_p lo_n out_p out_n inj_a inj_b vb_tail vb_gm vb_quad
 
 * LOADS
-* 100 ohm a side: the Norton current of the quad sees 200 ohm differential,
-* which rf_balun matches to 50 ohm. rppd, so gain tracks R_E over the sheet corner.
+* 100 ohm a side, rppd, so gain tracks R_E over the sheet corner. rf_balun loads them
+* further at 41 GHz.
 xrl_p vcc out_p gnd rppd w=10u l=3.58u b=0
 xrl_n vcc out_n gnd rppd w=10u l=3.58u b=0
 
 * SWITCHING QUAD
 * 8 units a device at 0.625 mA. The kit draws each instance's area, so the quad's
 * mismatch, which sets the LO leakage across the DAC's direction and the IF's own
-* 40 GHz term, falls as one over the root of the count; 16 a device were worse again
-* as the junction capacitance grows with the count.
+* 40 GHz term, falls as one over the root of the count.
 xq1a out_p lo_p inj_a gnd npn13G2 Nx=1
 xq1b out_p lo_p inj_a gnd npn13G2 Nx=1
 xq1c out_p lo_p inj_a gnd npn13G2 Nx=1
