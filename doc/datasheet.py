@@ -221,6 +221,41 @@ def trim_table(spec):
     return "\n".join(lines) + "\n"
 
 
+YIELD_NAMES = ["search_code", "quad_floor_uv", "lo_suppression_db"]
+
+
+def yield_figures(log_text, source):
+    """The yield bench's figures and its sideband over LO at each code it measured."""
+    figures = named_figures(log_text, source, YIELD_NAMES)
+    codes = re.findall(r"^sideband over LO at code (-?\d+): (\S+) dB", log_text, re.M)
+    if len(codes) < 2:
+        raise DataError(f"{source}: {len(codes)} codes measured where two or three are needed")
+    try:
+        figures["codes"] = [(int(code), float(value)) for code, value in codes]
+    except ValueError:
+        raise DataError(f"{source}: a code's sideband over LO is not a number") from None
+    return figures
+
+
+def yield_table(spec):
+    lines = table_head(["Sample", "Search code", "Sideband over LO at each end code",
+                        "Worst", "Quadrature floor"])
+    runs = sorted(spec.glob("yield/slow_cold_sample_*"), key=lambda run: int(run.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise DataError("no yield runs at slow_cold")
+    for run in runs:
+        figures = yield_figures(read_text(run / "run.log"), run)
+        each = ", ".join(f"{value:.1f} ({code})" for code, value in figures["codes"])
+        lines += [
+            f"   * - {run.name.rsplit('_', 1)[1]}",
+            f"     - {figures['search_code']:.0f}",
+            f"     - {each} dB",
+            f"     - {figures['lo_suppression_db']:.1f} dB",
+            f"     - {figures['quad_floor_uv']:.0f} uV",
+        ]
+    return "\n".join(lines) + "\n"
+
+
 # PLOTS
 
 def plot_leakage(spec, out):
@@ -318,6 +353,7 @@ def main(argv=None):
         (args.out / "datasheet_rows.rst").write_text(rows_table(spec / "values.csv", sources))
         (args.out / "datasheet_power.rst").write_text(power_table(spec))
         (args.out / "datasheet_trim.rst").write_text(trim_table(spec))
+        (args.out / "datasheet_yield.rst").write_text(yield_table(spec))
         plot_leakage(spec, args.out / "datasheet_leakage.png")
         plot_codes(spec, args.out / "datasheet_search.png")
         plot_spectrum(spec, args.out / "datasheet_spectrum.png")

@@ -110,6 +110,17 @@ leakage that no code reaches.
 
 .. image:: datasheet_leakage.png
 
+LO suppression at the end codes of a search
+-------------------------------------------
+
+A noiseless search ends on the code of least detector level or next to it. The yield bench
+finds that code from the leakage with the detector on and the IF at common mode, as the search
+sees it, and takes the upper sideband over the LO at -12 dBm IF at that code and at both
+neighbours, each held from the start. The row takes the worst of the three, over 15 mismatch
+samples at slow_cold. The floor is the leakage at the RF port that no code reaches.
+
+.. include:: datasheet_yield.rst
+
 Calibration
 -----------
 
@@ -148,11 +159,6 @@ Layout
 Not met
 -------
 
-- LO suppression after calibration falls below 40 dB in some mismatch samples at slow_cold.
-  The lo_suppression row holds on its five fixed samples a corner (42.25 dB worst), but
-  in runs of 5e93566 with samples from other seeds one slow_cold sample gave 39.8 dB at the
-  code where the search ends and 38.3 dB at a neighbouring code, and about one sample in ten
-  missed 40 dB at one of the codes the search may end on.
 - The noise of one comparison at slow_hot is about 2.4 steps a code against the 1.2 steps that
   the search allows; three attempts are recorded in the design notes.
 - CI takes more than 180 CPU minutes, and one step of the whole circuit costs more than 4 ms

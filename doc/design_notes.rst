@@ -175,6 +175,34 @@ Bias generator
   reference left the tail reference, which drives ten Nx=2 bases and 600 fF of decoupling,
   with 23 degrees of phase margin. The tail reference now has 2.4 pF and 63 degrees or more.
 
+LO suppression
+--------------
+
+- **Below 40 dB at the end codes of a search at slow_cold.** The lo_suppression row took the
+  code from a leakage map with the detector off and measured that code alone, over five fixed
+  samples a corner. The yield bench maps the leakage with the detector on, as the search sees
+  it, and measures the code of least leakage and both neighbours at -12 dBm IF. On the 4-unit
+  quad of 668276b with the extracted core it gave 38.42 dB in sample 6 (codes -5, -4 and -3:
+  41.62, 39.86 and 38.42 dB) and 40.59 dB in sample 5; samples 1 to 8 were run, and the worst of
+  the others was 40.95 dB. The quad's area mismatch leaves up to 676 uV at the RF port across
+  the DAC's direction and moves the best code when the IF runs, so the code that a search with
+  the IF at common mode ends on and its neighbours fall short. The quad now has 8 units a
+  device; the kit draws each unit's area, so each device's mismatch falls by the root of two.
+  Over samples 1 to 15 of the bench at b479bc7 the worst of three codes is now 45.39 dB (sample
+  10, code -14; samples 9 to 15 ran from the bench's own deck with the seed changed). Counts of 6
+  and 10 units a device were not run. Three steps were needed to keep the quad out of
+  saturation:
+
+  1. 8 units alone raised the quad's forward base-collector voltage at slow_cold from 0.274 to
+     0.345 V (bias bench, schematic core). The quad puts a third more 41 GHz current into the
+     loads, and the collector swing grows with it. A quad base 50 mV lower would have cleared
+     it, but the quad's largest Vce at fast_cold, 1.456 V, would then pass 1.5 V.
+  2. The RF balun's secondary at 130 and 180 pH instead of 90 pH loads the collectors (76 against
+     102 ohm differential at 40 GHz with 180 pH), which gave 0.316 and 0.300 V on the extracted
+     core, with -0.47 and -0.38 dB of conversion gain at slow_cold; both still miss 0.3 V.
+  3. With 180 pH, the quad base divider at 0.40 of vcc instead of 0.41 gives 0.275 V at
+     slow_cold and 1.429 V as the largest Vce at fast_cold (1.468 V before).
+
 Mixer core layout
 -----------------
 
@@ -190,9 +218,9 @@ Mixer core layout
 - **LVS refused the schematic's wire loads.** The estimated wire-load capacitors are ideal
   elements, so they were removed from the core once it was drawn.
 - **Which mirror cancels LO.** Only a mirror that swaps inj, out and if while keeping lo_p and
-  lo_n in place cancels LO feedthrough. A mirror that also swaps the LO tracks leaks 0.68 to
-  1.2 mV of equivalent input offset while LVS stays clean, which the planted layout fault
-  keeps as a case.
+  lo_n in place cancels LO feedthrough. A mirror that also swaps the LO tracks leaks 2.2 to
+  3.4 mV of equivalent input offset with 8 quad units a device (0.68 to 1.2 mV with 4) while
+  LVS stays clean, which the planted layout fault keeps as a case.
 - **Coupling between the LO and inj tracks.** With 0.6 um tracks 0.6 um apart, lo_p to lo_n
   was 12.7 fF. With 0.4 um tracks 1.0 um apart it is 8.9 fF, and inj_a/inj_b fell from 52 to
   46 fF.

@@ -161,6 +161,11 @@ a sign-off run of a clean clone. Each finding, its fix and the run that now cove
      - moderate
      - Each helper's collector on its own follower, one Vbe and 0.8 V above ground
      - bias bench at 3.6 V and 85 C, typical and fast (hbt_vce_hot)
+   * - LO suppression after calibration below 40 dB in slow_cold samples: the quad's mismatch
+       leaks across the DAC's direction and moves the null under the IF
+     - serious
+     - Eight units a quad device, RF balun loading the collectors more, quad base at 0.40 of vcc
+     - yield bench, 15 samples at slow_cold (lo_suppression_yield)
 
 Cases from a second reading of the plan:
 

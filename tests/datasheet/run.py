@@ -100,5 +100,20 @@ check("trim figures: a figure missing", fails(lambda: datasheet.trim_figures("be
 check("trim figures: garbled", fails(lambda: datasheet.trim_figures(
     (cases / "trim_figures.log").read_text().replace("52.6", "fifty"), "garbled")))
 
+# YIELD FIGURES
+yield_log = (cases / "yield_run.log").read_text()
+figures = datasheet.yield_figures(yield_log, "yield_run.log")
+check("yield figures: code, floor and worst",
+      figures["search_code"] == -4 and figures["quad_floor_uv"] == 251.5 and figures["lo_suppression_db"] == 38.4228)
+check("yield figures: each code with its own figure, in order",
+      figures["codes"] == [(-5, 41.6238), (-4, 39.8626), (-3, 38.4228)])
+check("yield figures: one code only", fails(lambda: datasheet.yield_figures(
+    "\n".join(line for line in yield_log.splitlines() if "code -5" not in line and "code -3" not in line),
+    "one code")))
+check("yield figures: worst missing", fails(lambda: datasheet.yield_figures(
+    yield_log.replace("lo_suppression_db", "lo_supp"), "missing")))
+check("yield figures: garbled code figure", fails(lambda: datasheet.yield_figures(
+    yield_log.replace("39.8626 dB", "forty dB"), "garbled")))
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

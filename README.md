@@ -61,18 +61,13 @@ figure, it is the worst over the corners and samples that the row names.
 | DAC settling to half an LSB, residual at 5 ns | <= 5 ns, <= 0.33 % | 2.15 ns, 0.155 % | slow_cold, slow_hot |
 | Trim drift, calibrated cold and measured hot and the reverse | >= 40 dB | 44.33 dB | slow_cold, 2 samples |
 
-The LO suppression row holds on its five fixed mismatch samples a corner, but LO suppression
-after calibration falls below 40 dB in some other mismatch samples at slow_cold. In runs of
-5e93566 with samples drawn from other seeds, one slow_cold sample gave 39.8 dB at the code where
-the search ends and 38.3 dB at a neighbouring code, and about one sample in ten missed 40 dB at
-one of the codes the search may end on. The leakage left in quadrature with the DAC's injection
-and the IF's own 40 GHz term, both from the quad's area mismatch, set it. This is not mended yet.
+LO suppression after calibration is also taken where a search ends: the yield bench finds the
+code of least leakage with the detector on and the IF at common mode, as the search sees it, and
+takes the worst of that code and both neighbours at -12 dBm IF, over 15 samples at slow_cold.
 
 The drawn core alone (`signoff run signoff/mixer_core.toml`) passes DRC, LVS and its own row:
 the LO feedthrough of the layout without mismatch is 24.5 to 30.5 uV as an input offset against
-107 uV. Nearly all of it comes from the gm rows, where tail couples about 0.2 fF more to if_p
-than to if_n and to inj_b than to inj_a; with the gm rows' capacitances made equal between the
-two sides, the quad alone leaves 2.6 uV at typical. The detector misses
+107 uV. The detector misses
 its step at the crossing passives_fast (doc/corners.rst); signoff/pending lists every open
 item.
 
