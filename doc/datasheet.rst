@@ -90,7 +90,9 @@ Performance
 -----------
 
 Every figure in this section comes from the run of `signoff run signoff/gimsal.toml` within
-.ci/run on a clean clone of commit 6e3e655 (2026-12-24). The mixer core is extracted from its
+.ci/run on a clean clone of commit cef94cd (2026-12-24), except the row function_from_power_up:
+the startup bench had not finished within its 60 minutes in that run, and its figure comes
+from the bench run alone on 39412eb (README, Results). The mixer core is extracted from its
 layout (C only) and the other blocks are transistor schematics with estimated wire loads,
 except where the source column says model (the Verilog-A model with its parameters fitted at
 the same corner by benches/model/run.tcl) or schematic (a block bench alone). The tables below
@@ -165,5 +167,3 @@ Not met
   (README, Simulation cost).
 - The detector of this run has no estimated wire loads on its 40 GHz nodes, and at the
   crossing passives_fast it moves 603 uV a code against 1000 uV (doc/corners.rst).
-- The stretch row of 50 dB LO suppression at typical is missed in two of five samples (44.29
-  and 48.08 dB).

@@ -107,10 +107,10 @@ Simulation cost
 - **Where a step goes.** With 100 devices of one kind on a 40 GHz drive at typical, one
   Newton iteration costs about 4.5 us for a PSP MOSFET, 3.4 us for a VBIC HBT and 1.2 us for
   an r3_cmc resistor of the kit. An idle MOSFET costs as much as a switching one, and
-  ngspice's bypass option does not skip the compact models. The whole circuit holds 163
+  ngspice's bypass option does not skip the compact models. The whole circuit held 163
   MOSFETs (the logic cells of the wrapper and the comparator's output latch included), 94 HBTs
-  and 84 kit resistors, and takes 3.4 iterations a step, so the MOSFETs carry about 60 % of its
-  4.5 ms a step. The comparator with its phase inverters and output latch has 90 of them, and
+  (110 with the 8-unit quad) and 84 kit resistors, and took 3.4 iterations a step, so the
+  MOSFETs carried about 60 % of its 4.5 ms a step. The comparator with its phase inverters and output latch has 90 of them, and
   the DAC 45.
 - **Looser tolerance.** At reltol 1e-3 the step_cost slice took 10279 steps against 25568,
   at the same cost a step, but the trim bench's map lost the leakage: typical sample 1 read
@@ -130,6 +130,10 @@ Simulation cost
 - **Selfcal's map before the search.** The map codes 6 and -2 held the LO on for 20 ns before
   the search started. The search's first halving presents codes 2 and 10 at fixed cycles, so
   the map now reads those, and the run simulates 122 ns of LO instead of 142 ns.
+- **Startup past its time-out.** In the .ci/run of cef94cd the startup bench had not finished
+  after 60 minutes, run beside up to seven others, and its row got no value. The 8-unit quad
+  adds 16 HBTs to each step, and the yield bench now shares the machine with it. The bench
+  has 90 minutes; alone on 39412eb it took 48 minutes.
 
 Bias generator
 --------------

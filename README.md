@@ -30,44 +30,50 @@ null the LO feedthrough. The upper sideband at 41 GHz is the wanted output.
 ## Results
 
 Every figure below comes from `signoff run signoff/gimsal.toml` in a run of .ci/run on a clean
-clone of commit 6e3e655 (2026-12-24), with the mixer core extracted from its layout (C only)
+clone of commit cef94cd (2026-12-24), with the mixer core extracted from its layout (C only)
 and every other block as transistor schematic, except the model rows. Where a row gives one
-figure, it is the worst over the corners and samples that the row names.
+figure, it is the worst over the corners and samples that the row names. That run ended in
+SIGNOFF FAIL on one item: the startup bench had not finished within its 60 minutes beside the
+other runs, so the row of the full search from power-up got no value. Its figure below comes
+from the startup bench run alone (`signoff sim` at typical) on 39412eb, which has the
+same circuits and benches and gives the bench 90 minutes.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Conversion gain | >= -6 dB | -4.00 dB (from -4.00 to -0.27) | worst at slow_hot |
-| DC power from vcc | <= 40 mW | 38.90 mW | typical |
-| LO suppression after trim, 5 samples a corner | >= 40 dB | 42.25 dB (20 samples from 42.25 to 79.94) | slow_cold sample 5 |
-| LO suppression before trim | reported | 30.07 to 51.06 dB | 20 samples |
-| Supply spurs | <= -40 dBc | -59.87 dBc (to -75.36) | worst at slow_hot |
-| Largest HBT Vce, converting and busy | <= 1.5 V | 1.468 V | fast_cold, a quad device |
-| Largest HBT Vce at 3.6 V and 85 C | <= 1.5 V | 1.371 V (typical devices 1.320 V) | fast devices, a quad device |
-| Quad forward Vbc | <= 0.3 V | 0.289 V | slow_cold |
+| Conversion gain | >= -6 dB | -1.95 dB (from -1.95 to 0.95) | worst at slow_hot |
+| DC power from vcc | <= 40 mW | 38.91 mW | typical |
+| LO suppression after trim, 5 samples a corner | >= 40 dB | 49.75 dB (20 samples from 49.75 to 73.54) | slow_cold sample 4 |
+| LO suppression at the end codes of a search, 15 samples | >= 40 dB | 45.39 dB (worst of three codes, 15 samples from 45.39 to 51.63) | slow_cold sample 10 |
+| LO suppression before trim | reported | 34.52 to 53.63 dB | 20 samples |
+| Supply spurs | <= -40 dBc | -64.14 dBc (to -71.73) | worst at slow_hot |
+| Largest HBT Vce, converting and busy | <= 1.5 V | 1.429 V | fast_cold, a quad device |
+| Largest HBT Vce at 3.6 V and 85 C | <= 1.5 V | 1.366 V (typical devices 1.327 V) | fast devices, a gm device |
+| Quad forward Vbc | <= 0.3 V | 0.275 V | slow_cold |
 | Bracket calibration cycles | <= 16 | 11 | typical |
 | Bracket calibration code error | <= 1 | 0 | typical |
-| Selfcal LO suppression (function) | >= 40 dB | 51.69 dB (to 60.26) | worst at slow_hot, no mismatch |
-| Startup LO suppression, full search | >= 40 dB | 67.73 dB (final code -22, 17 cycles) | typical, no mismatch, 10 kohm offset on one side |
-| Bias start-up | <= 1000 ns | 20.5 ns (from 15.3) | worst at slow_hot |
+| Selfcal LO suppression (function) | >= 40 dB | 48.07 dB (to 62.96) | worst at slow_hot, no mismatch |
+| Startup LO suppression, full search | >= 40 dB | 63.08 dB (final code -22, 17 cycles) | typical, no mismatch, 10 kohm offset on one side |
+| Bias start-up | <= 1000 ns | 20.3 ns (from 15.4) | worst at slow_hot |
 | Least phase margin | >= 45 deg | 62.97 deg | fast_cold |
-| Model gain against the transistors | <= 1 dB | 0.469 dB (from 0.008) | worst at slow_hot (model) |
+| Model gain against the transistors | <= 1 dB | 0.129 dB (from 0.100) | worst at fast_cold (model) |
 | Model calibration from reset, cycles and code error | <= 64, <= 1 | 17, 1 | every corner (model) |
-| Output 1 dB compression (stretch) | >= -15 dBm | -12.35 dBm (to -10.46) | worst at slow_hot (model) |
+| Output 1 dB compression (stretch) | >= -15 dBm | -10.73 dBm (to -9.11) | worst at slow_hot (model) |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | Icarus |
 | Logic setup and hold slack, route violations | >= 0, >= 0, 0 | 0.583 ns, 0.108 ns, 0 | OpenROAD, slow and fast |
-| Detector step per code | >= 1000 uV | 1343 uV (to 30210) | worst at slow_hot |
-| Detector least slope | >= 0 | 0.071 V/V | fast_cold |
+| Detector step per code | >= 1000 uV | 1335 uV (to 30138) | worst at slow_hot |
+| Detector least slope | >= 0 | 0.070 V/V | fast_cold |
 | Comparator wrong decisions | 0 | 0 | every corner |
 | DAC settling to half an LSB, residual at 5 ns | <= 5 ns, <= 0.33 % | 2.15 ns, 0.155 % | slow_cold, slow_hot |
-| Trim drift, calibrated cold and measured hot and the reverse | >= 40 dB | 44.33 dB | slow_cold, 2 samples |
+| Trim drift, calibrated cold and measured hot and the reverse | >= 40 dB | 50.57 dB | slow_cold, 2 samples |
 
 LO suppression after calibration is also taken where a search ends: the yield bench finds the
 code of least leakage with the detector on and the IF at common mode, as the search sees it, and
 takes the worst of that code and both neighbours at -12 dBm IF, over 15 samples at slow_cold.
 
 The drawn core alone (`signoff run signoff/mixer_core.toml`) passes DRC, LVS and its own row:
-the LO feedthrough of the layout without mismatch is 24.5 to 30.5 uV as an input offset against
-107 uV. The detector misses
+the LO feedthrough of the layout without mismatch is 24.3 to 30.3 uV as an input offset against
+107 uV (run on cef94cd by itself, because the .ci/run above stopped at the whole circuit's
+verdict before reaching it). The detector misses
 its step at the crossing passives_fast (doc/corners.rst); signoff/pending lists every open
 item.
 
@@ -98,13 +104,14 @@ quarters of the CPU time and the matrix factoring and solves most of the rest. n
 trtol to 1 where XSPICE devices run; selfcal and startup set xtrtol to keep the default. The
 trim benches' trimmed windows run at trtol 1 (see the design notes).
 
-The sign-off run above took 546 CPU minutes (the user time of the whole .ci/run) and 93
-minutes of wall time on 8 cores. That machine was about twice as slow a step as the one of the
-figure above: the step_cost slice took 8.6 ms a step there on 6e3e655, and 10.2 ms on 5e93566
-run on the same machine. Summed over its runs, in wall minutes of that run: selfcal 153, trim
-141, startup 57, trim_drift 33, model 30, ripple 19, detector 19, bias 18, powerup 17,
-conversion 9, trim_dac 8, comparator 6 and flow 5. That is over the 180 CPU minutes that a
-2-core machine allows, and it is listed in signoff/pending.
+The sign-off run above took 889 CPU minutes (the user time of the whole .ci/run) and 121
+minutes of wall time on 8 cores, on a machine about twice as slow a step as the one of the
+figure above (the step_cost slice took 8.6 ms a step there on 6e3e655). Summed over its runs,
+in wall minutes of that run with up to eight runs side by side: yield 276, trim 180, selfcal
+164, startup 60 (stopped at its time-out), trim_drift 36, ripple 26, bias 22, detector 21,
+powerup 19, conversion 11, trim_dac 10 and comparator 9. The 8-unit quad adds 16 HBTs to every
+whole-circuit step, and the yield bench's 15 samples of four runs each are new. That is far
+over the 180 CPU minutes that a 2-core machine allows, and it is listed in signoff/pending.
 
 ## Use
 
