@@ -110,8 +110,8 @@ Simulation cost
   ngspice's bypass option does not skip the compact models. The whole circuit held 163
   MOSFETs (the logic cells of the wrapper and the comparator's output latch included), 94 HBTs
   (110 with the 8-unit quad) and 84 kit resistors, and took 3.4 iterations a step, so the
-  MOSFETs carried about 60 % of its 4.5 ms a step. The comparator with its phase inverters and output latch has 90 of them, and
-  the DAC 45.
+  MOSFETs carried about 60 % of its 4.5 ms a step. The comparator with its phase inverters and
+  output latch has 90 of them, and the DAC 45.
 - **Looser tolerance.** At reltol 1e-3 the step_cost slice took 10279 steps against 25568,
   at the same cost a step, but the trim bench's map lost the leakage: typical sample 1 read
   107 dB untrimmed against 46.4 dB, and 22.5 dB trimmed. reltol stays at 1e-4.
