@@ -36,10 +36,11 @@ doc/mixer_core_layout.png: $(BUILD)/layout/mixer_core.gds layout/plot_layout.py
 datasheet: plots
 	python3 doc/datasheet.py $(BUILD)/signoff/gimsal --out doc
 
-# LO suppression over another draw of 15 mismatch samples at slow_cold: make yield SEED=7
+# LO suppression after calibration over another draw of 15 mismatch samples at slow_cold:
+# make yield SEED=7
 SEED ?= 2
 yield: cosim layout
-	signoff sim $(CONFIG) yield --corner slow_cold --seed $(SEED) --out $(BUILD)/yield.$(SEED)
+	signoff sim $(CONFIG) trim --corner slow_cold --samples 15 --seed $(SEED) --out $(BUILD)/yield.$(SEED)
 
 logic:
 	tclsh tests/logic/run.tcl $(BUILD)/logic

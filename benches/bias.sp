@@ -32,11 +32,12 @@ rload rf_out 0 50
 * While busy the detector is enabled at 580 ns, so it has settled when the LO starts.
 vden den_src 0 pwl(0 0 580n 0 580.1n {vdig*busy})
 rden den_src det_en 50
-vphase phase 0 0
 vcode code 0 0
 
-xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phase
-+ code code code code code code lower gimsal
+* The LO path alone (gimsal_rf): the idle comparator runs from vdig, has no HBT and does not
+* reach the RF port or vcc.
+xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en code code code code code code det_p det_n
++ gimsal_rf
 
 .control
 set num_threads=1

@@ -31,12 +31,13 @@ xrfb rf_p rf_n 0 rf_out rf_balun
 rload rf_out 0 50
 
 * LOGIC SIDE IDLE
+* The LO path alone (gimsal_rf): the idle comparator runs from vdig, has no HBT and does not
+* reach the RF port or vcc.
 vden det_en 0 0
-vphase phase 0 0
 vcode code 0 0
 
-xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phase
-+ code code code code code code lower gimsal
+xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en code code code code code code det_p det_n
++ gimsal_rf
 
 .control
 set num_threads=1

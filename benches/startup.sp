@@ -34,7 +34,7 @@ rload rf_out 0 50
 * OFFSET
 * 10 kohm from one side of the transconductor draws about 170 uA, some 20 codes, so the null lies
 * far from code 0 where the search starts, and a dead detector or comparator fails the run.
-roffset xdut.inj_a 0 10k
+roffset xdut.xrf.inj_a 0 10k
 
 * CLOCK AND CONTROLS
 * 100 MHz with 100 ps edges, rising at 5 ns + k x 10 ns; a full search starts at 615 ns

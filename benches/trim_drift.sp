@@ -45,12 +45,13 @@ rb3 s3 c3 50
 rb4 s4 c4 50
 rb5 s5 c5 50
 
-* detector off and comparator idle, as while converting
-vphase phase 0 0
+* detector off, as while converting
 vden det_en 0 0
 
-xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en phase phase phase phase
-+ c0 c1 c2 c3 c4 c5 lower gimsal
+* The LO path alone (gimsal_rf): the idle comparator runs from vdig, has no HBT and does not
+* reach the RF port or vcc.
+xdut vcc vdig 0 if_p if_n lo_p lo_n rf_p rf_n iref det_en c0 c1 c2 c3 c4 c5 det_p det_n
++ gimsal_rf
 
 .control
 set num_threads=1

@@ -1,5 +1,15 @@
+* The whole circuit: the LO path with its calibration sense, and the comparator.
 .subckt gimsal vcc vdig gnd if_p if_n lo_p lo_n rf_p rf_n iref det_en az_a az_b lat_a lat_b
 + c0 c1 c2 c3 c4 c5 lower
+xrf vcc vdig gnd if_p if_n lo_p lo_n rf_p rf_n iref det_en c0 c1 c2 c3 c4 c5 det_p det_n gimsal_rf
+xcmp vdig gnd az_a az_b lat_a lat_b det_p det_n lower comparator
+.ends gimsal
+
+* The LO path: couplings, core, bias, DAC and detector, with the wire loads between them. The
+* comparator samples det_p/det_n and is the only block it leaves out; benches of the RF port,
+* which the idle comparator does not reach, take this cell and save the comparator's MOSFETs.
+.subckt gimsal_rf vcc vdig gnd if_p if_n lo_p lo_n rf_p rf_n iref det_en c0 c1 c2 c3 c4 c5
++ det_p det_n
 
 * COUPLING
 * 2 pF against the 1 kohm IF bias is 80 ohm at 1 GHz
@@ -20,7 +30,6 @@ xdac vcc vdig gnd ib_dac c0 c1 c2 c3 c4 c5 inj_a inj_b trim_dac
 
 * CALIBRATION SENSE
 xdet vcc gnd det_en out_p out_n ib_det det_p det_n detector
-xcmp vdig gnd az_a az_b lat_a lat_b det_p det_n lower comparator
 
 * ESTIMATED WIRE LOAD
 * Nets between blocks, about 0.1 fF/um of Metal3 to substrate over the lengths of the floor plan.
@@ -42,4 +51,4 @@ cw_ibdac ib_dac gnd 20f
 cw_ibdet ib_det gnd 30f
 cw_detp det_p gnd 30f
 cw_detn det_n gnd 30f
-.ends gimsal
+.ends gimsal_rf

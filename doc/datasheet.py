@@ -201,14 +201,19 @@ def trim_figures(log_text, source):
     return named_figures(log_text, source, TRIM_NAMES)
 
 
+def sample_runs(spec, corner):
+    """The trim bench's runs at one corner, in the order of their samples."""
+    runs = sorted(spec.glob(f"trim/{corner}_sample_*"), key=lambda run: int(run.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise DataError(f"no trim runs at {corner}")
+    return runs
+
+
 def trim_table(spec):
     lines = table_head(["Corner, sample", "Best code", "Before trim", "After trim",
                         "Quadrature floor"])
     for corner in CORNERS:
-        runs = sorted(spec.glob(f"trim/{corner}_sample_*"))
-        if not runs:
-            raise DataError(f"no trim runs at {corner}")
-        for run in runs:
+        for run in sample_runs(spec, corner):
             figures = trim_figures(read_text(run / "run.log"), run)
             sample = run.name.rsplit("_", 1)[1]
             lines += [
@@ -221,11 +226,11 @@ def trim_table(spec):
     return "\n".join(lines) + "\n"
 
 
-YIELD_NAMES = ["search_code", "quad_floor_uv", "lo_suppression_db"]
+YIELD_NAMES = ["best_code", "quad_floor_uv", "lo_suppression_db"]
 
 
 def yield_figures(log_text, source):
-    """The yield bench's figures and its sideband over LO at each code it measured."""
+    """The trim bench's figures and its sideband over LO at each code it measured."""
     figures = named_figures(log_text, source, YIELD_NAMES)
     codes = re.findall(r"^sideband over LO at code (-?\d+): (\S+) dB", log_text, re.M)
     if len(codes) < 2:
@@ -240,15 +245,13 @@ def yield_figures(log_text, source):
 def yield_table(spec):
     lines = table_head(["Sample", "Search code", "Sideband over LO at each end code",
                         "Worst", "Quadrature floor"])
-    runs = sorted(spec.glob("yield/slow_cold_sample_*"), key=lambda run: int(run.name.rsplit("_", 1)[1]))
-    if not runs:
-        raise DataError("no yield runs at slow_cold")
+    runs = sample_runs(spec, "slow_cold")
     for run in runs:
         figures = yield_figures(read_text(run / "run.log"), run)
         each = ", ".join(f"{value:.1f} ({code})" for code, value in figures["codes"])
         lines += [
             f"   * - {run.name.rsplit('_', 1)[1]}",
-            f"     - {figures['search_code']:.0f}",
+            f"     - {figures['best_code']:.0f}",
             f"     - {each} dB",
             f"     - {figures['lo_suppression_db']:.1f} dB",
             f"     - {figures['quad_floor_uv']:.0f} uV",
@@ -262,17 +265,14 @@ def plot_leakage(spec, out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     codes = np.arange(-32, 32)
     for corner in CORNERS:
-        runs = sorted(spec.glob(f"trim/{corner}_sample_*"))
-        if not runs:
-            raise DataError(f"no trim runs at {corner}")
-        for number, run in enumerate(runs):
+        for number, run in enumerate(sample_runs(spec, corner)):
             l0, slope, usb, lo = leakage_line(read_text(run / "run.log"), run)
             leak = 20 * np.log10(np.abs(l0 + codes * slope) / usb)
             axes.plot(codes, leak, color=COLOURS[corner], lw=0.8,
                       label=corner if number == 0 else None)
     axes.set_xlabel("trim code")
     axes.set_ylabel("LO leakage / USB (dB)")
-    axes.set_title("LO leakage against code, 5 mismatch samples a corner")
+    axes.set_title("LO leakage against code, mismatch samples at each corner")
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -103,10 +103,14 @@ are generated from that run by `make datasheet` (doc/datasheet.py).
 LO suppression before and after trim
 ------------------------------------
 
-Each sample is one fixed-seed mismatch draw. The best code comes from the leakage at codes 0
-and 16 with the IF at common mode, as in a calibration; the suppression after trim is the upper
-sideband over the LO at -12 dBm IF with that code held. The quadrature floor is the part of the
-leakage that no code reaches.
+Each sample is one fixed-seed mismatch draw. The trim bench maps the leakage at codes 0 and 16
+with the detector on and the IF at common mode, as a calibration sees it; a noiseless search
+ends on the code of least detector level, the best code here, or next to it. The suppression
+after trim is the upper sideband over the LO at -12 dBm IF, the worst of the best code and both
+neighbours, each in a 1 ns window that ends 5 ns after the code is set (6 ns after the LO
+starts for the best code, held from the start). Before trim is the sideband over the leakage at
+code 0. The quadrature floor is the part of the leakage that no code reaches. The LO path runs
+without the comparator, which only samples the detector's output.
 
 .. include:: datasheet_trim.rst
 
@@ -115,11 +119,9 @@ leakage that no code reaches.
 LO suppression at the end codes of a search
 -------------------------------------------
 
-A noiseless search ends on the code of least detector level or next to it. The yield bench
-finds that code from the leakage with the detector on and the IF at common mode, as the search
-sees it, and takes the upper sideband over the LO at -12 dBm IF at that code and at both
-neighbours, each held from the start. The row takes the worst of the three, over 15 mismatch
-samples at slow_cold. The floor is the leakage at the RF port that no code reaches.
+The same trim runs at slow_cold, over 15 samples for the row of the search's end codes (the
+lo_suppression row takes the first five of them), with the sideband over the LO at each of the
+three codes. The floor is the leakage at the RF port that no code reaches.
 
 .. include:: datasheet_yield.rst
 

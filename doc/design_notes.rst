@@ -134,6 +134,19 @@ Simulation cost
   after 60 minutes, run beside up to seven others, and its row got no value. The 8-unit quad
   adds 16 HBTs to each step, and the yield bench now shares the machine with it. The bench
   has 90 minutes; alone on 39412eb it took 48 minutes.
+- **The LO path without the comparator.** The benches of the RF port and of the bias take
+  gimsal_rf, the top without the comparator, which runs from vdig, has no HBT and only samples
+  det_p/det_n. A held-code run of slow_cold sample 1 at code 5 (6 ns of LO) took 161.7 s for
+  24515 steps without it and 235.0 s for 24549 steps with it, both beside four other runs.
+- **KLU.** With .options klu the held-code run at code 0 took 162.0 s for 14834 steps against
+  142.0 s for 14856 with the default solver, on a busier machine; not used.
+- **Numerical floor of the trimmed window.** At slow_cold sample 1, code 5, where the sideband
+  stands 66 dB over the LO, the LO read 34.7 and 37.9 uV in the two windows at trtol 1, 46.2 and
+  45.6 uV at trtol 0.5, and 20.6 and 26.6 uV at trtol 3 without the comparator (39.2 and 40.7 uV
+  at trtol 1). The window carries an error of about 10 uV at trtol 1, about 77 dB below the
+  sideband: a few tenths of a dB at the 43 to 46 dB of the worst samples, and figures above about
+  60 dB are not resolved. trtol 0.25 stopped on a time step too small during the power-up.
+  trtol stays at 1.
 
 Bias generator
 --------------
@@ -206,6 +219,16 @@ LO suppression
      core, with -0.47 and -0.38 dB of conversion gain at slow_cold; both still miss 0.3 V.
   3. With 180 pH, the quad base divider at 0.40 of vcc instead of 0.41 gives 0.275 V at
      slow_cold and 1.429 V as the largest Vce at fast_cold (1.468 V before).
+- **Two benches for one figure.** The yield bench and the trim bench each mapped the leakage and
+  held codes at -12 dBm IF, in four and two runs a sample, and their slow_cold samples 1 to 5
+  were the same draws. The trim bench now does what the yield bench did, for every corner: the
+  map with the detector on, then one run that holds the best code from the start and steps to
+  each neighbour, 5 ns a code. The lo_suppression_yield row reads it at slow_cold over 15
+  samples, of which the lo_suppression row takes the first five, and signoff runs each sample
+  once for both. Without the comparator (see Simulation cost) the mismatch draws and the leakage
+  map move a little: slow_cold sample 10 maps to code -14 instead of -13, and its worst of three
+  codes is 42.94 dB at code -15 against 45.39 dB at code -14 before (trim bench by hand, seed
+  10, on the working tree of this change).
 
 Mixer core layout
 -----------------

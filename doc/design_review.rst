@@ -165,7 +165,7 @@ a sign-off run of a clean clone. Each finding, its fix and the run that now cove
        leaks across the DAC's direction and moves the null under the IF
      - serious
      - Eight units a quad device, RF balun loading the collectors more, quad base at 0.40 of vcc
-     - yield bench, 15 samples at slow_cold (lo_suppression_yield)
+     - trim bench, 15 samples at slow_cold (lo_suppression_yield)
 
 Cases from a second reading of the plan:
 

@@ -104,9 +104,9 @@ check("trim figures: garbled", fails(lambda: datasheet.trim_figures(
 yield_log = (cases / "yield_run.log").read_text()
 figures = datasheet.yield_figures(yield_log, "yield_run.log")
 check("yield figures: code, floor and worst",
-      figures["search_code"] == -4 and figures["quad_floor_uv"] == 251.5 and figures["lo_suppression_db"] == 38.4228)
+      figures["best_code"] == -4 and figures["quad_floor_uv"] == 251.5 and figures["lo_suppression_db"] == 38.4228)
 check("yield figures: each code with its own figure, in order",
-      figures["codes"] == [(-5, 41.6238), (-4, 39.8626), (-3, 38.4228)])
+      figures["codes"] == [(-4, 39.8626), (-5, 41.6238), (-3, 38.4228)])
 check("yield figures: one code only", fails(lambda: datasheet.yield_figures(
     "\n".join(line for line in yield_log.splitlines() if "code -5" not in line and "code -3" not in line),
     "one code")))
@@ -114,6 +114,17 @@ check("yield figures: worst missing", fails(lambda: datasheet.yield_figures(
     yield_log.replace("lo_suppression_db", "lo_supp"), "missing")))
 check("yield figures: garbled code figure", fails(lambda: datasheet.yield_figures(
     yield_log.replace("39.8626 dB", "forty dB"), "garbled")))
+
+# TRIM RUNS IN THE ORDER OF THEIR SAMPLES
+import tempfile  # noqa: E402
+with tempfile.TemporaryDirectory() as folder:
+    spec = Path(folder)
+    for sample in (10, 2, 1, 9):
+        (spec / "trim" / f"slow_cold_sample_{sample}").mkdir(parents=True)
+    order = [run.name for run in datasheet.sample_runs(spec, "slow_cold")]
+    check("trim runs: samples in number order, 10 after 9",
+          order == [f"slow_cold_sample_{sample}" for sample in (1, 2, 9, 10)])
+    check("trim runs: none at a corner", fails(lambda: datasheet.sample_runs(spec, "typical")))
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

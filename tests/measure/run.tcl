@@ -115,10 +115,49 @@ foreach code {-22 21 1 -32 31 -1} {
 }
 lassign [run ngspice -b $cases/code/set_range.sp] status output
 check "code: 32 set stops the run after 5" {$status != 0 && [string match "*code set 5 read 5*" $output] && [string match "*32 is not a code*" $output]}
+lassign [run ngspice -b $cases/code/set_stage.sp] status output
+check "code: set in one stage run" {$status == 0}
+foreach code {-19 13} {
+    set read ""
+    set first ""
+    regexp -line "^code set $code read (\\S+) first stage (\\S+)$" $output -> read first
+    check "code: $code set in the third stage alone" {$read eq $code && $first eq "0"}
+}
+lassign [run ngspice -b $cases/code/set_no_stage.sp] status output
+check "code: no stages stops the run" {$status != 0 && [string match "*no code_stages*" $output] && ![string match "*went on*" $output]}
 lassign [run ngspice -b $cases/code/undecided.sp] status output
 check "code: a line at its threshold stops the run" {$status != 0 && [string match "*undecided*" $output]}
 lassign [run ngspice -b $cases/code/missing.sp] status output
 check "code: a missing line stops the run" {$status != 0 && [string match "*no level of c5*" $output]}
+
+# TRIM BENCH END CODES
+# 75 mV at 41 GHz over 100, 300 and 50 uV of LO (57.50, 47.96 and 63.52 dB), then with the two
+# neighbours swapped; at the top of the range the code above is not measured, and 200 uV in the
+# first window of the search's code is a change of 6.02 dB
+lassign [run ngspice -b $cases/trim/ends.sp] status output
+check "trim ends: known run" {$status == 0 && ![string match "*rror*" $output]}
+foreach {order low high} {0 47.96 63.52 1 63.52 47.96} {
+    set worst NaN
+    set search NaN
+    set got_low NaN
+    set got_high NaN
+    regexp -line "^order $order worst (\\S+) drift (\\S+) usb" $output -> worst drift
+    set codes [regexp -all -inline -line {^sideband over LO at code (-?\d+): (\S+) dB} $output]
+    set base [expr {$order * 9}]
+    set search [lindex $codes [expr {$base + 2}]]
+    set got_low [lindex $codes [expr {$base + 5}]]
+    set got_high [lindex $codes [expr {$base + 8}]]
+    check "trim ends: order $order worst is 47.96 dB" {abs($worst - 47.96) < 0.01 && $drift < 0.05}
+    check "trim ends: order $order codes -4, -5, -3 in turn" {[lindex $codes [expr {$base + 1}]] == -4 && [lindex $codes [expr {$base + 4}]] == -5 && [lindex $codes [expr {$base + 7}]] == -3}
+    check "trim ends: order $order each code's figure" {abs($search - 57.50) < 0.01 && abs($got_low - $low) < 0.01 && abs($got_high - $high) < 0.01}
+}
+set worst NaN
+set drift NaN
+regexp -line {^top worst (\S+) drift (\S+)$} $output -> worst drift
+check "trim ends: top of range, two codes, worst 57.50 dB" {abs($worst - 57.50) < 0.01 && [llength [regexp -all -inline -line {^sideband over LO at code 3[01]:} $output]] == 2 && ![string match "*code 32*" $output]}
+check "trim ends: unsettled first window, change 6.02 dB" {abs($drift - 6.02) < 0.05}
+lassign [run ngspice -b $cases/trim/ends_missing.sp] status output
+check "trim ends: a missing code stops the run" {$status != 0 && [string match "*code_high are needed*" $output] && ![string match "*went on*" $output]}
 
 # HBT HEADROOM
 # a: the gm device sets Vce (1.40 V), the second quad device forward Vbc (0.40 V)

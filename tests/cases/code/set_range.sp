@@ -18,6 +18,7 @@ set code_half = 0.6
 set code_time = 0.5n
 foreach code 5 32
   set code_set = $code
+  set code_stages = ( a n )
   source benches/measure/code_set.ngs
   reset
   tran 10p 1n

@@ -66,9 +66,10 @@ same circuits and benches and gives the bench 90 minutes.
 | DAC settling to half an LSB, residual at 5 ns | <= 5 ns, <= 0.33 % | 2.15 ns, 0.155 % | slow_cold, slow_hot |
 | Trim drift, calibrated cold and measured hot and the reverse | >= 40 dB | 50.57 dB | slow_cold, 2 samples |
 
-LO suppression after calibration is also taken where a search ends: the yield bench finds the
-code of least leakage with the detector on and the IF at common mode, as the search sees it, and
-takes the worst of that code and both neighbours at -12 dBm IF, over 15 samples at slow_cold.
+LO suppression after calibration is taken where a search ends: the trim bench finds the code of
+least leakage with the detector on and the IF at common mode, as the search sees it, and takes
+the worst of that code and both neighbours at -12 dBm IF, over five samples a corner and 15 at
+slow_cold.
 
 The drawn core alone (`signoff run signoff/mixer_core.toml`) passes DRC, LVS and its own row:
 the LO feedthrough of the layout without mismatch is 24.3 to 30.3 uV as an input offset against
@@ -93,6 +94,10 @@ benches/measure/ with known-signal tests in tests/measure/.
 
 The mixer core is simulated as extracted from its layout (C only) in every row of
 signoff/gimsal.toml; the other blocks are transistor schematics with estimated wire loads.
+The benches of the RF port and of the bias (trim, trim_drift, conversion, ripple, bias,
+powerup) run the LO path alone, the cell gimsal_rf: the comparator, which runs from vdig, has
+no HBT and only samples the detector's output, is left out, and with it about 30 % of every
+step. selfcal, startup and step_cost run the whole circuit.
 
 ## Simulation cost
 
