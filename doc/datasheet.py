@@ -184,13 +184,14 @@ def power_figures(log_text, source):
 
 
 def power_table(spec):
-    lines = table_head(["Corner", "vcc, converting", "vcc, calibrating", "vdig, converting",
-                        "vdig, calibrating"])
+    # vcc alone: the bias bench runs the LO path without the comparator, and nothing of the
+    # LO path draws from vdig
+    lines = table_head(["Corner", "vcc, converting", "vcc, calibrating"])
     for corner in CORNERS:
         run = spec / "bias" / corner
         figures = power_figures(read_text(run / "run.log"), run)
         lines.append(f"   * - {corner}")
-        lines += [f"     - {figures[name]:.1f} mW" for name in POWER_NAMES]
+        lines += [f"     - {figures[name]:.1f} mW" for name in POWER_NAMES[:2]]
     return "\n".join(lines) + "\n"
 
 

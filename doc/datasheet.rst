@@ -90,9 +90,9 @@ Performance
 -----------
 
 Every figure in this section comes from the run of `signoff run signoff/gimsal.toml` within
-.ci/run on a clean clone of commit cef94cd (2026-12-24), except the row function_from_power_up:
-the startup bench had not finished within its 60 minutes in that run, and its figure comes
-from the bench run alone on 39412eb (README, Results). The mixer core is extracted from its
+.ci/run on a clean clone of commit 340a436 (2026-12-24), which ended in SIGNOFF PASS. The
+stretch row of 50 dB at typical missed in that run (46.33 dB, typical sample 3), since the trim
+bench takes the worst of the search's end codes. The mixer core is extracted from its
 layout (C only) and the other blocks are transistor schematics with estimated wire loads,
 except where the source column says model (the Verilog-A model with its parameters fitted at
 the same corner by benches/model/run.tcl) or schematic (a block bench alone). The tables below
@@ -143,8 +143,11 @@ end on -31, one code from the end code -32, because the full search moves its ce
 Power
 -----
 
-DC power from vcc and vdig while converting (-12 dBm IF, detector off) and while calibrating
-(busy, detector on, IF at common mode, comparator not clocked), from the bias bench:
+DC power from vcc while converting (-12 dBm IF, detector off) and while calibrating (busy,
+detector on, IF at common mode), from the bias bench, which runs the LO path without the
+comparator. The comparator and the logic draw from vdig; this run does not measure them. In the
+run of cef94cd, whose bias bench still held the comparator, not clocked, vdig gave 0.8 to 2.0 mW
+converting and 0.8 to 1.1 mW calibrating over the four corners.
 
 .. include:: datasheet_power.rst
 
@@ -165,7 +168,9 @@ Not met
 
 - The noise of one comparison at slow_hot is about 2.4 steps a code against the 1.2 steps that
   the search allows; three attempts are recorded in the design notes.
-- CI takes more than 180 CPU minutes, and one step of the whole circuit costs more than 4 ms
-  (README, Simulation cost).
+- CI takes more than 180 CPU minutes (688 in the run above), and one step of the whole circuit
+  costs more than 4 ms (README, Simulation cost).
+- The stretch row of 50 dB LO suppression at typical: 46.33 dB at the worst end code of typical
+  sample 3.
 - The detector of this run has no estimated wire loads on its 40 GHz nodes, and at the
   crossing passives_fast it moves 603 uV a code against 1000 uV (doc/corners.rst).

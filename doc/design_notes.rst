@@ -147,6 +147,10 @@ Simulation cost
   sideband: a few tenths of a dB at the 43 to 46 dB of the worst samples, and figures above about
   60 dB are not resolved. trtol 0.25 stopped on a time step too small during the power-up.
   trtol stays at 1.
+- **The run of both changes.** The .ci/run of 340a436, with the LO path alone in the RF and bias
+  benches and one trim bench for both LO rows, took 688 CPU minutes and 96.4 minutes of wall
+  time on 8 cores, against 889 and 121 for cef94cd, and ended in SIGNOFF PASS. signoff started
+  the runs in the order of the rows, so the startup run began about 40 minutes in.
 
 Bias generator
 --------------
@@ -225,10 +229,14 @@ LO suppression
   map with the detector on, then one run that holds the best code from the start and steps to
   each neighbour, 5 ns a code. The lo_suppression_yield row reads it at slow_cold over 15
   samples, of which the lo_suppression row takes the first five, and signoff runs each sample
-  once for both. Without the comparator (see Simulation cost) the mismatch draws and the leakage
-  map move a little: slow_cold sample 10 maps to code -14 instead of -13, and its worst of three
-  codes is 42.94 dB at code -15 against 45.39 dB at code -14 before (trim bench by hand, seed
-  10, on the working tree of this change).
+  once for both. The comparator is the last block drawn, so leaving it out keeps every other
+  device's mismatch draw, and it barely reaches the RF port: slow_cold sample 1 at code 0 with
+  the IF at common mode and the detector off read 742.72 uV of LO with it and 742.57 uV without
+  (drawn first, it moved the other draws and gave 1.93 mV). Without the comparator the map of
+  slow_cold sample 10 rounds to code -14 instead of -13, and the worst of three
+  codes is 42.94 dB at code -15 against 45.39 dB at code -14 (trim bench by hand with seed 10,
+  then the .ci/run of 340a436). The stretch row of 50 dB at typical, met at 52.56 dB with one
+  code, misses with three: 46.33 dB at typical sample 3 in the .ci/run of 340a436.
 
 Mixer core layout
 -----------------

@@ -30,22 +30,20 @@ null the LO feedthrough. The upper sideband at 41 GHz is the wanted output.
 ## Results
 
 Every figure below comes from `signoff run signoff/gimsal.toml` in a run of .ci/run on a clean
-clone of commit cef94cd (2026-12-24), with the mixer core extracted from its layout (C only)
-and every other block as transistor schematic, except the model rows. Where a row gives one
-figure, it is the worst over the corners and samples that the row names. That run ended in
-SIGNOFF FAIL on one item: the startup bench had not finished within its 60 minutes beside the
-other runs, so the row of the full search from power-up got no value. Its figure below comes
-from the startup bench run alone (`signoff sim` at typical) on 39412eb, which has the
-same circuits and benches and gives the bench 90 minutes.
+clone of commit 340a436 (2026-12-24), which ended in SIGNOFF PASS for both configurations, with
+the mixer core extracted from its layout (C only) and every other block as transistor
+schematic, except the model rows. Where a row gives one figure, it is the worst over the
+corners and samples that the row names.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | Conversion gain | >= -6 dB | -1.95 dB (from -1.95 to 0.95) | worst at slow_hot |
 | DC power from vcc | <= 40 mW | 38.91 mW | typical |
-| LO suppression after trim, 5 samples a corner | >= 40 dB | 49.75 dB (20 samples from 49.75 to 73.54) | slow_cold sample 4 |
-| LO suppression at the end codes of a search, 15 samples | >= 40 dB | 45.39 dB (worst of three codes, 15 samples from 45.39 to 51.63) | slow_cold sample 10 |
-| LO suppression before trim | reported | 34.52 to 53.63 dB | 20 samples |
-| Supply spurs | <= -40 dBc | -64.14 dBc (to -71.73) | worst at slow_hot |
+| LO suppression after calibration, worst of the search's end codes, 5 samples a corner | >= 40 dB | 46.33 dB (20 samples from 46.33 to 52.69) | typical sample 3 |
+| LO suppression after calibration, 15 samples at slow_cold | >= 40 dB | 42.94 dB (15 samples from 42.94 to 53.24) | slow_cold sample 10, code -15 |
+| LO suppression after calibration at typical (stretch) | >= 50 dB | 46.33 dB, missed | typical sample 3 |
+| LO suppression before trim | reported | 34.75 to 53.76 dB | 20 samples |
+| Supply spurs | <= -40 dBc | -64.12 dBc (to -77.03) | worst at slow_hot |
 | Largest HBT Vce, converting and busy | <= 1.5 V | 1.429 V | fast_cold, a quad device |
 | Largest HBT Vce at 3.6 V and 85 C | <= 1.5 V | 1.366 V (typical devices 1.327 V) | fast devices, a gm device |
 | Quad forward Vbc | <= 0.3 V | 0.275 V | slow_cold |
@@ -55,7 +53,7 @@ same circuits and benches and gives the bench 90 minutes.
 | Startup LO suppression, full search | >= 40 dB | 63.08 dB (final code -22, 17 cycles) | typical, no mismatch, 10 kohm offset on one side |
 | Bias start-up | <= 1000 ns | 20.3 ns (from 15.4) | worst at slow_hot |
 | Least phase margin | >= 45 deg | 62.97 deg | fast_cold |
-| Model gain against the transistors | <= 1 dB | 0.129 dB (from 0.100) | worst at fast_cold (model) |
+| Model gain against the transistors | <= 1 dB | 0.137 dB (from 0.100) | worst at slow_cold (model) |
 | Model calibration from reset, cycles and code error | <= 64, <= 1 | 17, 1 | every corner (model) |
 | Output 1 dB compression (stretch) | >= -15 dBm | -10.73 dBm (to -9.11) | worst at slow_hot (model) |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | Icarus |
@@ -71,10 +69,9 @@ least leakage with the detector on and the IF at common mode, as the search sees
 the worst of that code and both neighbours at -12 dBm IF, over five samples a corner and 15 at
 slow_cold.
 
-The drawn core alone (`signoff run signoff/mixer_core.toml`) passes DRC, LVS and its own row:
-the LO feedthrough of the layout without mismatch is 24.3 to 30.3 uV as an input offset against
-107 uV (run on cef94cd by itself, because the .ci/run above stopped at the whole circuit's
-verdict before reaching it). The detector misses
+The drawn core alone (`signoff run signoff/mixer_core.toml`, in the same .ci/run) passes DRC,
+LVS and its own row: the LO feedthrough of the layout without mismatch is 24.3 to 30.3 uV as an
+input offset against 107 uV. The detector misses
 its step at the crossing passives_fast (doc/corners.rst); signoff/pending lists every open
 item.
 
@@ -109,14 +106,14 @@ quarters of the CPU time and the matrix factoring and solves most of the rest. n
 trtol to 1 where XSPICE devices run; selfcal and startup set xtrtol to keep the default. The
 trim benches' trimmed windows run at trtol 1 (see the design notes).
 
-The sign-off run above took 889 CPU minutes (the user time of the whole .ci/run) and 121
+The sign-off run above took 688 CPU minutes (the user time of the whole .ci/run) and 96.4
 minutes of wall time on 8 cores, on a machine about twice as slow a step as the one of the
 figure above (the step_cost slice took 8.6 ms a step there on 6e3e655). Summed over its runs,
-in wall minutes of that run with up to eight runs side by side: yield 276, trim 180, selfcal
-164, startup 60 (stopped at its time-out), trim_drift 36, ripple 26, bias 22, detector 21,
-powerup 19, conversion 11, trim_dac 10 and comparator 9. The 8-unit quad adds 16 HBTs to every
-whole-circuit step, and the yield bench's 15 samples of four runs each are new. That is far
-over the 180 CPU minutes that a 2-core machine allows, and it is listed in signoff/pending.
+in wall minutes of that run with up to eight runs side by side: trim 311 (30 runs), selfcal
+160, startup 56, detector 24, trim_drift 24, ripple 19, bias 13, powerup 12, trim_dac 10,
+conversion 8 and comparator 6. signoff started the runs in the order of the rows, so the startup
+run began about 40 minutes in and was the last simulation to end. That is far over the 180 CPU
+minutes that a 2-core machine allows, and it is listed in signoff/pending.
 
 ## Use
 
