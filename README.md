@@ -113,7 +113,10 @@ in wall minutes of that run with up to eight runs side by side: trim 311 (30 run
 160, startup 56, detector 24, trim_drift 24, ripple 19, bias 13, powerup 12, trim_dac 10,
 conversion 8 and comparator 6. signoff started the runs in the order of the rows, so the startup
 run began about 40 minutes in and was the last simulation to end. That is far over the 180 CPU
-minutes that a 2-core machine allows, and it is listed in signoff/pending.
+minutes that a 2-core machine allows, and it is listed in signoff/pending. A second clean-clone
+.ci/run, of d929bad (the same circuits and benches, with this text and the datasheet tables),
+also ended in SIGNOFF PASS but took 805.7 CPU minutes and 112.0 minutes of wall time on the
+same machine, close to CI's 120.
 
 ## Use
 
