@@ -122,7 +122,10 @@ same machine, close to CI's 120.
 
 The project needs `signoff`, the sign-off command of this machine image, besides ngspice 45
 with its XSPICE shim for Icarus, Icarus Verilog 13, Magic, KLayout, Tcl, the ihp-sg13g2 kit
-under $PDK_ROOT, and the OpenROAD flow with Yosys under $FLOW_HOME. Only a last line of
+under $PDK_ROOT, the OpenROAD flow with Yosys under $FLOW_HOME, and Python 3 with NumPy and
+Matplotlib for the datasheet script. .ci/setup installs what is missing of these modules into
+the python3 that comes first on PATH: from Debian's packages where that is the system's Python,
+and from PyPI where it is another, such as a pyenv one. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list (signoff/pending), which every run prints.
 
