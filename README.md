@@ -116,7 +116,10 @@ run began about 40 minutes in and was the last simulation to end. That is far ov
 minutes that a 2-core machine allows, and it is listed in signoff/pending. A second clean-clone
 .ci/run, of d929bad (the same circuits and benches, with this text and the datasheet tables),
 also ended in SIGNOFF PASS but took 805.7 CPU minutes and 112.0 minutes of wall time on the
-same machine, close to CI's 120.
+same machine, close to CI's 120. A clean-clone .ci/run of b1c3f30 (the same circuits and
+benches, with .ci/setup installing Matplotlib through pip into a pyenv python3) ended in SIGNOFF
+PASS for both configurations in 38.2 minutes of wall time and 264.5 CPU minutes (262.3 user,
+2.2 system) on another 8-core machine, still over the 180.
 
 ## Use
 
